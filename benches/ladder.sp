@@ -1,4 +1,4 @@
-tracyc ladder weights and trim range of the core
+tracyc ladder levels, residue gain and re-centering step of the core
 
 .include ../cells/core.spice
 
@@ -9,35 +9,57 @@ vrefn_source vrefn_s 0 {0.8 + 0}
 rrefp vrefp_s vrefp 20
 rrefn vrefn_s vrefn 20
 vcm_source vcm 0 {1.6 + 0}
-
-* node A of each half held at VCM, so the current into it is the charge a plate step delivers
-vnode_p ap 0 {1.6 + 0}
-vnode_n an 0 {1.6 + 0}
-voutp outp 0 {1.6 + 0}
-voutn outn 0 {1.6 + 0}
 vinp vinp 0 {1.6 + 0}
 vinn vinn 0 {1.6 + 0}
 
-* static switch states: Cs off node A, Cf to the held output
-von on 0 {vdd}
-voff off 0 0
+* Node A of each half carries a 10 pF charge meter in place of the OTA's virtual ground. Its voltage
+* moves by tens of mV, so the switch junctions on node A stay linear, and every charge is read from
+* voltages, not from a current integrated across nanosecond switch edges.
+cmeter_p ap 0 10p
+cmeter_n an 0 10p
+rhold_p ap vcm 1T
+rhold_n an vcm 1T
 
-* ladder reset until 1 us, then code 0; bit 0, 1 and 2 rise at 3, 5 and 7 us, each low switch
-* opening 20 ns before its high switch closes
-vreset reset 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
-vreset_b reset_b 0 pwl(0 0 1u 0 1.005u {vdd})
-vlow0 low0 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
-vlow0_b low0_b 0 pwl(0 0 3u 0 3.005u {vdd})
-vhigh0 high0 0 pwl(0 0 3.02u 0 3.025u {vdd})
-vhigh0_b high0_b 0 pwl(0 {vdd} 3.02u {vdd} 3.025u 0)
-vlow1 low1 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
-vlow1_b low1_b 0 pwl(0 0 5u 0 5.005u {vdd})
-vhigh1 high1 0 pwl(0 0 5.02u 0 5.025u {vdd})
-vhigh1_b high1_b 0 pwl(0 {vdd} 5.02u {vdd} 5.025u 0)
-vlow2 low2 0 pwl(0 {vdd} 7u {vdd} 7.005u 0)
-vlow2_b low2_b 0 pwl(0 0 7u 0 7.005u {vdd})
-vhigh2 high2 0 pwl(0 0 7.02u 0 7.025u {vdd})
-vhigh2_b high2_b 0 pwl(0 {vdd} 7.02u {vdd} 7.025u 0)
+* outputs, the far plates of Cf, stepped by 0.4 V differential at 13 us to weigh Cf
+voutp outp 0 pwl(0 1.6 13u 1.6 13.005u 1.8)
+voutn outn 0 pwl(0 1.6 13u 1.6 13.005u 1.4)
+
+* The ladder resets at mid scale as in the converter, then walks 0, 1, ... 7, 4 from 2 us, one code a
+* microsecond; a plate's low switch opens 20 ns before its high switch closes and the reverse.
+.param vh={vdd}
+vhigh2 high2 0 pwl(0 {vh} 2u {vh} 2.005u 0 6.02u 0 6.025u {vh})
+vlow2 low2 0 pwl(0 0 2.02u 0 2.025u {vh} 6u {vh} 6.005u 0)
+vhigh1 high1 0 pwl(0 0 4.02u 0 4.025u {vh} 6u {vh} 6.005u 0 8.02u 0 8.025u {vh} 10u {vh} 10.005u 0)
+vlow1 low1 0 pwl(0 {vh} 4u {vh} 4.005u 0 6.02u 0 6.025u {vh} 8u {vh} 8.005u 0 10.02u 0 10.025u {vh})
+vhigh0 high0 0 pwl(0 0 3.02u 0 3.025u {vh} 4u {vh} 4.005u 0 5.02u 0 5.025u {vh} 6u {vh} 6.005u 0
++ 7.02u 0 7.025u {vh} 8u {vh} 8.005u 0 9.02u 0 9.025u {vh} 10u {vh} 10.005u 0)
+vlow0 low0 0 pwl(0 {vh} 3u {vh} 3.005u 0 4.02u 0 4.025u {vh} 5u {vh} 5.005u 0 6.02u 0 6.025u {vh}
++ 7u {vh} 7.005u 0 8.02u 0 8.025u {vh} 9u {vh} 9.005u 0 10.02u 0 10.025u {vh})
+ehigh2_b high2_bar 0 vol='v(vdd) - v(high2)'
+elow2_b low2_bar 0 vol='v(vdd) - v(low2)'
+ehigh1_b high1_bar 0 vol='v(vdd) - v(high1)'
+elow1_b low1_bar 0 vol='v(vdd) - v(low1)'
+ehigh0_b high0_bar 0 vol='v(vdd) - v(high0)'
+elow0_b low0_bar 0 vol='v(vdd) - v(low0)'
+
+* ladder nodes reset until 1 us
+vreset reset 0 pwl(0 {vh} 1u {vh} 1.005u 0)
+ereset_b reset_bar 0 vol='v(vdd) - v(reset)'
+
+* Cs1's left plates step from VCM to the reference at 11 us and back at 12 us; at 14 us both Cs
+* left plates leave VCM for the opposite output, 0.4 V differential away, to weigh Cs1 + Cs7
+vleft_vcm cs1_left_vcm 0 pwl(0 {vh} 11u {vh} 11.005u 0 12.02u 0 12.025u {vh} 14u {vh} 14.005u 0)
+vto_ref cs1_to_ref 0 pwl(0 0 11.02u 0 11.025u {vh} 12u {vh} 12.005u 0)
+vleft7_vcm cs7_left_vcm 0 pwl(0 {vh} 14u {vh} 14.005u 0)
+vresidue cs_to_residue 0 pwl(0 0 14.02u 0 14.025u {vh})
+eleft_vcm_b cs1_left_vcm_bar 0 vol='v(vdd) - v(cs1_left_vcm)'
+eto_ref_b cs1_to_ref_bar 0 vol='v(vdd) - v(cs1_to_ref)'
+eleft7_vcm_b cs7_left_vcm_bar 0 vol='v(vdd) - v(cs7_left_vcm)'
+eresidue_b cs_to_residue_bar 0 vol='v(vdd) - v(cs_to_residue)'
+
+* static switches: Cs1, Cs7 and Cf on node A, Cf's far plate on the output, unity feedback open
+von on 0 {vh}
+voff off 0 0
 
 * trim code, stepped by alterparam below
 .param bit2=0 bit1=0 bit0=0
@@ -49,39 +71,91 @@ vtrim0 trim0 0 {bit0*vdd}
 vtrim0_b trim0_b 0 {(1-bit0)*vdd}
 
 xcore vinp vinn vrefp vrefn vcm ap an outp outn
-+ off on on off off on off on on off off on on off
-+ off on on off off on off on on off reset reset_b
-+ high2 high2_b high1 high1_b high0 high0_b
-+ low2 low2_b low1 low1_b low0 low0_b
++ off on on off off on on off off on on off off on
++ off on cs1_left_vcm cs1_left_vcm_bar cs1_to_ref cs1_to_ref_bar cs_to_residue cs_to_residue_bar
++ cs7_left_vcm cs7_left_vcm_bar reset reset_bar
++ high2 high2_bar high1 high1_bar high0 high0_bar
++ low2 low2_bar low1 low1_bar low0 low0_bar
 + trim2 trim2_b trim1 trim1_b trim0 trim0_b vdd 0 core
 
 .options method=gear reltol=1e-5
 
 .control
-save i(vnode_p) i(vnode_n)
-let code = 0
+set num_threads=1
+save ap an
+let best = 1e9
+let trim = 0
 repeat 8
-  let t2 = floor(code/4)
-  let t1 = floor(code/2) - 2*t2
-  let t0 = code - 2*floor(code/2)
+  let t2 = floor(trim/4)
+  let t1 = floor(trim/2) - 2*t2
+  let t0 = trim - 2*floor(trim/2)
   alterparam bit2=$&t2
   alterparam bit1=$&t1
   alterparam bit0=$&t0
   reset
-  tran 2n 8.5u
-  let q = integ(i(vnode_p) - i(vnode_n))
-  meas tran q2 find q at=2.9u
-  meas tran q3 find q at=4.9u
-  meas tran q5 find q at=6.9u
-  meas tran q7 find q at=8.4u
-  let w0 = q3 - q2
-  let w1 = q5 - q3
-  let w2 = q7 - q5
-  let width = 256*(w2 - w1 - w0)/w2 - 64
-  let upper = w2/w1
-  let lower = w1/w0
-  echo "info: trim $&code, weights $&w2 $&w1 $&w0 C, ratios $&upper $&lower, code 255 width error $&width LSB"
-  let code = code + 1
+  tran 5n 15u
+  let a = v(ap) - v(an)
+
+  * node A at the end of each step
+  meas tran mid_scale find a at=1.9u
+  meas tran a0 find a at=2.9u
+  meas tran a1 find a at=3.9u
+  meas tran a2 find a at=4.9u
+  meas tran a3 find a at=5.9u
+  meas tran a4 find a at=6.9u
+  meas tran a5 find a at=7.9u
+  meas tran a6 find a at=8.9u
+  meas tran a7 find a at=9.9u
+  meas tran back find a at=10.9u
+  meas tran stepped find a at=11.9u
+  meas tran returned find a at=12.9u
+  meas tran feedback find a at=13.9u
+  meas tran residue find a at=14.9u
+
+  * output-referred levels, step and gain, as the OTA would hold node A
+  let per_volt = (feedback - returned)/0.4
+  let l0 = (a0 - mid_scale)/per_volt
+  let l1 = (a1 - mid_scale)/per_volt
+  let l2 = (a2 - mid_scale)/per_volt
+  let l3 = (a3 - mid_scale)/per_volt
+  let l5 = (a5 - mid_scale)/per_volt
+  let l6 = (a6 - mid_scale)/per_volt
+  let l7 = (a7 - mid_scale)/per_volt
+  let step = -(stepped - back)/per_volt
+  let gain = -(residue - feedback)/(0.4*per_volt)
+
+  * code 255: upper edge at the phase-1 threshold of code 4, lower edge where phases 2 and 3
+  * reach codes 0 and 7; input-referred through Cs1 over Cf, which is the step over 1.6 V
+  let input_scale = step/1.6
+  let width = (-l3 - (step - l0 - (step - l7)/gain)/gain)/input_scale
+  let error = width/6.25m - 1
+  let unit = 0.4*input_scale
+  echo "info: trim $&trim, levels $&l0 $&l1 $&l2 $&l3 0 $&l5 $&l6 $&l7 V, step $&step V, gain $&gain, code 255 width error $&error LSB"
+  if trim = 4
+    let level0 = l0/unit
+    let level1 = l1/unit
+    let level2 = l2/unit
+    let level3 = l3/unit
+    let level5 = l5/unit
+    let level6 = l6/unit
+    let level7 = l7/unit
+    echo "level_0 = $&level0"
+    echo "level_1 = $&level1"
+    echo "level_2 = $&level2"
+    echo "level_3 = $&level3"
+    echo "level_5 = $&level5"
+    echo "level_6 = $&level6"
+    echo "level_7 = $&level7"
+    echo "gain = $&gain"
+    echo "step_v = $&step"
+    echo "width_error_mid_lsb = $&error"
+  end
+  echo "width_error_trim$&trim = $&error"
+  if abs(error) < best
+    let best = abs(error)
+  end
+  let trim = trim + 1
 end
+echo "best_error_lsb = $&best"
 .endc
 .end

@@ -46,13 +46,13 @@ bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every sw
 
 A conversion runs continuously from the release of RST_N. Each phase searches a ladder code D from 0 to 7 so that the residue u - (D - 4) x 0.4 V lies in [0, 0.4 V). The controller assembles DOUT = 64 D1 + 8 (7 - D2) + D3 and updates DOUT with a one-cycle VALID at cycle 98. The schedule is that of the architecture plan (Conversion): a 22-cycle sample, 5 cycles of transfer and 12 of search in phase 1, and a residue sample, reset, transfer and search in phases 2 and 3. A switch closes on a rising clock edge and opens on a falling edge, so node-A switches open half a cycle before the plate switches move and the two switches of one plate never overlap.
 
-TRIM adds 0 to 7 units of 2.35 fF to the termination on n0, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`, schematic, no mismatch) holds node A with a source and gives these width errors of code 255:
+TRIM adds 0 to 7 units of 2.35 fF to the termination on n0, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the ladder levels in ideal steps, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. On the schematic with the estimated loads, at tt and without mismatch, it gives:
 
 | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| error (LSB) | -1.37 | -1.20 | -0.91 | -0.74 | -0.35 | -0.16 | +0.10 | +0.29 |
+| error (LSB) | -0.86 | -0.68 | -0.39 | -0.21 | +0.18 | +0.35 | +0.63 | +0.80 |
 
-The converter's own strobe voltages (convert bench, -403.125 mV, tt) read about 0.5 LSB more at the mid code. They put the step from ladder code 3 to 4 at 0.12 LSB above its ideal 0.4 V, and the termination is sized to them. The cause of the difference is not found yet and stands in the pending list.
+The converter's own strobe voltages at the four DC inputs (convert bench, tt, same schematic) put its phase-1 ladder levels within 0.02 LSB of the bench's. Its phase-2 transfers have a residue gain of 7.989 against the capacitor ratio of 8.000, which narrows code 255 by another 0.08 LSB. The design notes give the cause of the earlier 0.5 LSB disagreement.
 
 Until the trim procedure exists, every run uses the mid code 4.
 

@@ -12,7 +12,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 ## Capacitor core
 
 - **The trim steps are 0.17 to 0.39 LSB against the plan's 0.25 LSB, and the eight codes span 1.7 LSB against the plan's 1.8 LSB.** The smallest MIM the rules allow is 1.14 um wide and 1.3 um2 in area, so the trim unit is a 1.2 um square of about 2.35 fF. Each trim bit also keeps the junction of its switch on n0 in both states, so the bits weigh 1 : 2.9 : 6.4 instead of 1 : 2 : 4, and the step from code 3 to code 4 is the largest (ladder bench, tt). Finer steps need a trim capacitor below the MIM minimum or an attenuating node, which the plan does not have; the first cut keeps the binary trim.
-- **The ladder bench and the converter disagree on the width of code 255 by about 0.5 LSB.** With a 12.0 um termination the ladder bench, which holds node A with a source, gave -0.35 LSB at the mid trim code. A termination of 12.13 um centred the bench at +0.20 LSB, but the converter's own strobe voltages at -403.125 mV then put the step from ladder code 3 to 4 at 0.4043 V, 0.69 LSB wide, and that input converted one code high at every corner. The cause is not found yet: the bench and the converter share the core, and the converter's outputs had settled to within 1 mV before each strobe. The termination went back to 12.0 um, where the converter's step from ladder code 3 to 4 lies 0.12 LSB above its ideal 0.4 V, and the disagreement stands in the pending list until the extracted core and the model are built.
+- **The ladder bench and the converter disagreed on the width of code 255 by about 0.5 LSB.** The bench held node A with a source and integrated the source's current across 5 ns plate edges with a 2 ns time step. The integral lost 0.4 % of the MSB's charge but only 0.07 % of bit 0's, so the width error of code 255 at the mid trim code read -0.35 LSB. With the time step capped at 0.2 ns and 0.05 ns the same bench read -0.06 LSB and +0.18 LSB. The bench's other two differences from the converter do not count. Bit 2 sits on node A, so n0 and n1 hold the same charge at codes 0 and 4, and bit 2 and Cf are made of the same units, so a quarter of the MSB is the ideal step. The bench now reads every charge from the voltage on a 10 pF charge meter on node A, resets the ladder at mid scale and also weighs Cf, the Cs1 step and Cs1 + Cs7, and it gives +0.18 LSB (schematic with the estimated loads, tt). A phase-1 walk through all eight codes with the OTA in the loop gave the same levels within 0.01 LSB, and the converter's own strobe voltages at the four DC inputs put its phase-1 levels within 0.02 LSB of the bench's, input-referred. The converter's four runs give a phase-2 residue gain of 7.989 and a phase-3 gain of 8.004 against the capacitor ratio of 8.000, and the phase-2 shortfall narrows code 255 by 0.08 LSB, to +0.09 LSB in the converter. The termination was not changed. The cause of the phase-2 shortfall is not traced yet; the settling run puts the transfer within 0.015 mV of its final value, so it is static.
 
 ## OTA
 
