@@ -1,9 +1,11 @@
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_TECH = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps gmid rtl convert pytest signoff test
+.PHONY: all deps gmid rtl gds core-png convert pytest signoff test
 
-all: gmid rtl
+all: deps gmid rtl gds
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
@@ -13,6 +15,22 @@ build/rtl/tracyc_cosim.vvp: rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv
 	iverilog -g2012 -o $@ rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv
 
 rtl: build/rtl/tracyc_cosim.vvp
+
+# core layout: kit PCells for each device of the schematic, then the gdstk placement
+build/gds/pcells.stamp: layout/pcells.py cells/core.spice cells/tg.spice
+	rm -rf build/gds/pcells
+	$(KLAYOUT_TECH) klayout -zz -r layout/pcells.py
+	touch $@
+
+build/gds/core.gds: layout/core.py build/gds/pcells.stamp
+	$(PYTHON) layout/core.py
+
+gds: build/gds/core.gds
+
+doc/core_layout.png: layout/core_png.py build/gds/core.gds
+	$(KLAYOUT_PYTHON) layout/core_png.py
+
+core-png: doc/core_layout.png
 
 # one conversion of a default input at the typical corner
 VIN_MV ?= 3.125
@@ -26,6 +44,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/tracyc.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

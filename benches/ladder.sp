@@ -14,11 +14,13 @@ vinn vinn 0 {1.6 + 0}
 
 * Node A of each half carries a 10 pF charge meter in place of the OTA's virtual ground. Its voltage
 * moves by tens of mV, so the switch junctions on node A stay linear, and every charge is read from
-* voltages, not from a current integrated across nanosecond switch edges.
+* voltages, not from a current integrated across nanosecond switch edges. A switch holds node A at
+* VCM until 1.5 us, after the ladder reset has opened.
 cmeter_p ap 0 10p
 cmeter_n an 0 10p
-rhold_p ap vcm 1T
-rhold_n an vcm 1T
+vhold hold 0 pwl(0 {vdd} 1.5u {vdd} 1.505u 0)
+xhold_p ap hold vcm 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhold_n an hold vcm 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * outputs, the far plates of Cf, stepped by 0.4 V differential at 13 us to weigh Cf
 voutp outp 0 pwl(0 1.6 13u 1.6 13.005u 1.8)
@@ -61,8 +63,9 @@ eresidue_b cs_to_residue_bar 0 vol='v(vdd) - v(cs_to_residue)'
 von on 0 {vh}
 voff off 0 0
 
-* trim code, stepped by alterparam below
-.param bit2=0 bit1=0 bit0=0
+* trim code, stepped by alterparam below; all_trims=0 runs the mid code alone, for mismatch samples
+.param bit2=0 bit1=0 bit0=0 all_trims=1
+.csparam every_trim={all_trims}
 vtrim2 trim2 0 {bit2*vdd}
 vtrim2_b trim2_b 0 {(1-bit2)*vdd}
 vtrim1 trim1 0 {bit1*vdd}
@@ -85,7 +88,12 @@ set num_threads=1
 save ap an
 let best = 1e9
 let trim = 0
-repeat 8
+let codes = 8
+if every_trim = 0
+  let trim = 4
+  let codes = 1
+end
+repeat $&codes
   let t2 = floor(trim/4)
   let t1 = floor(trim/2) - 2*t2
   let t0 = trim - 2*floor(trim/2)

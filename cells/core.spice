@@ -67,24 +67,27 @@ xbit2 a plate2 cap_cmim w=12.5u l=12.5u
 xbit1 n1 plate1 cap_cmim w=12.5u l=12.5u
 xbit0 n0 plate0 cap_cmim w=12.5u l=12.5u
 
-* series capacitors: S2 bottom plates on node A and S1 bottom plates on n0, so n1 sees top plates alone
-xs2_1 n1 a cap_cmim w=12.5u l=12.5u
-xs2_2 n1 a cap_cmim w=12.5u l=12.5u
+* series capacitors: S2 bottom plates on node A and S1 bottom plates on n0, so n1 sees top plates alone;
+* the extracted core couples n1 to node A, n0 and bit 1's plate, and S2 at 12.45 um brings bit 1 back
+* to half the MSB, within 0.1 % over the trim range (ladder bench, tt)
+xs2_1 n1 a cap_cmim w=12.45u l=12.45u
+xs2_2 n1 a cap_cmim w=12.45u l=12.45u
 xs1_1 n1 n0 cap_cmim w=12.5u l=12.5u
 xs1_2 n1 n0 cap_cmim w=12.5u l=12.5u
 
-* termination, one Cu less the mid trim (4 x 2.35 fF) and about 9 fF on n0; the converter's strobe
-* voltages set it, because the ladder bench reads the code 255 width 0.5 LSB lower
-xterm n0 vcm cap_cmim w=12.0u l=12.0u
+* termination, smaller than a unit by the extracted wiring on n0 (about 37 fF, half of it to ground),
+* so that the trim reaches a zero code 255 width error at every corner
+xterm n0 vcm cap_cmim w=11.2u l=11.2u
 
-* trim, binary, 0.17 to 0.39 LSB a step at mid scale; the smallest MIM the rules allow is 1.14 um wide
-xtrim0 n0 trim_plate0 cap_cmim w=1.2u l=1.2u
-xtrim1_1 n0 trim_plate1 cap_cmim w=1.2u l=1.2u
-xtrim1_2 n0 trim_plate1 cap_cmim w=1.2u l=1.2u
-xtrim2_1 n0 trim_plate2 cap_cmim w=1.2u l=1.2u
-xtrim2_2 n0 trim_plate2 cap_cmim w=1.2u l=1.2u
-xtrim2_3 n0 trim_plate2 cap_cmim w=1.2u l=1.2u
-xtrim2_4 n0 trim_plate2 cap_cmim w=1.2u l=1.2u
+* trim, about 0.3 LSB a step; each plate's wiring and switches join n0 when the bit is off, so the
+* capacitors are sized from the extracted core to weigh about 1 : 2 : 4 on n0 (ladder bench, tt)
+xtrim0 n0 trim_plate0 cap_cmim w=1.41u l=1.41u
+xtrim1_1 n0 trim_plate1 cap_cmim w=1.4u l=1.4u
+xtrim1_2 n0 trim_plate1 cap_cmim w=1.4u l=1.4u
+xtrim2_1 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
+xtrim2_2 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
+xtrim2_3 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
+xtrim2_4 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
 
 * trim plates: to VCM when set, else shorted to n0 so the capacitor holds no charge
 xtrim_on0 trim_plate0 trim0 vcm vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -128,15 +131,4 @@ xplate1_high plate1 high bit_high1 bit_high1_b vdd vss tg wn=0.5u wp=1u
 xplate1_low plate1 low bit_low1 bit_low1_b vdd vss tg wn=0.5u wp=1u
 xplate0_high plate0 high bit_high0 bit_high0_b vdd vss tg wn=0.5u wp=1u
 xplate0_low plate0 low bit_low0 bit_low0_b vdd vss tg wn=0.5u wp=1u
-
-* estimated plate and wire loads until the core is drawn
-* about 3 fF of bottom plate to substrate a unit, 0.05 fF of top-plate fringe a unit
-xpar_a a vss cparasitic c=27f
-xpar_n1 n1 vss cparasitic c=0.35f
-xpar_n0 n0 vss cparasitic c=7f
-xpar_out out vss cparasitic c=46f
-xpar_cs1_left cs1_left vss cparasitic c=6f
-xpar_cs7_left cs7_left vss cparasitic c=42f
-xpar_cs1_right cs1_right vss cparasitic c=2f
-xpar_cs7_right cs7_right vss cparasitic c=5f
 .ends core_half

@@ -1,0 +1,687 @@
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+# sizes that must match cells/core.spice (um)
+UNIT_WIDTH = 12.5
+S2_WIDTH = 12.45
+TERM_WIDTH = 11.2
+TRIM0_WIDTH = 1.41
+TRIM1_WIDTH = 1.4
+TRIM2_WIDTH = 1.29
+SWITCHES = {
+    "small": ((0.3, 0.45), (0.6, 0.4)),
+    "medium": ((0.5, 0.45), (1.0, 0.4)),
+    "large": ((1.0, 0.45), (2.0, 0.4)),
+}
+MINIMUM_NMOS = (0.3, 0.45)
+
+# pitches (um)
+PLATE_GAP = 5.0
+PITCH = UNIT_WIDTH + 1.2 + PLATE_GAP
+TRACK = 0.65
+HALF_OFFSET = 3.5 * PITCH
+CONTROL_PITCH = 0.6
+DATA_PITCH = 2.0
+SLOT_PITCH = 3.2
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "nwell": (31, 0), "tgo": (44, 0),
+}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "tm1": (126, 25)}
+STACK = ["m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5", "tv1", "tm1"]
+PAD = {"m1": 0.3, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.62, "tm1": 1.64}
+CUT = {"v1": 0.19, "v2": 0.19, "v3": 0.19, "v4": 0.19, "tv1": 0.42}
+WIRE = {"m1": 0.3, "m2": 0.3, "m3": 0.3, "m4": 0.3, "m5": 0.6, "tm1": 2.0}
+
+# control lines: those of the transmission gates come in pairs, the others drive nmos alone
+CONTROLS = [
+    "unity", "cf_to_out", "cf_to_vcm", "cs1_to_a", "cs1_to_vcm", "cs7_to_a", "cs7_to_vcm",
+    "cs1_to_in", "cs1_left_vcm", "cs1_to_ref", "cs_to_residue", "cs7_left_vcm",
+    "bit_high2", "bit_high1", "bit_high0", "bit_low2", "bit_low1", "bit_low0",
+]
+NMOS_ONLY_CONTROLS = ["ladder_reset", "trim2", "trim1", "trim0", "trim2_b", "trim1_b", "trim0_b"]
+CONTROL_TRACKS = [name for net in CONTROLS for name in (net, net + "_b")] + NMOS_ONLY_CONTROLS
+
+# vcm keeps the outputs off the control lines; references sit between the busy nets
+DATA = ["vcm", "outp", "vrefp", "outn", "vrefn", "vinp", "vinn"]
+
+# half nets that leave a half on the shared buses
+HALF_PORTS = {
+    "p": {"a": "ap", "out": "outp", "opposite": "outn", "vin": "vinp",
+          "high": "vrefp", "low": "vrefn", "step": "vrefn", "vcm": "vcm"},
+    "n": {"a": "an", "out": "outn", "opposite": "outp", "vin": "vinn",
+          "high": "vrefn", "low": "vrefp", "step": "vrefp", "vcm": "vcm"},
+}
+
+# top plates, and the trim plates that join n0 when off, never run beside a driven plate
+SENSITIVE = {"a", "cs1_right", "cs7_right", "n0", "n1", "trim_plate0", "trim_plate1", "trim_plate2"}
+
+# array bus of a half: node A's group, n0's group and the driven plates, vss between the groups
+ARRAY_BUS = ["vss", "a", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate0", "vss", "trim_plate1", "vss",
+             "trim_plate2", "vss", "cs7_left", "cs1_left", "cf_far", "plate2", "plate1", "plate0", "vcm", "ladder_reset", "vss"]
+BUS_PITCH = 1.0
+
+# units of a half, column and row from the array centre; column +1 faces the other half
+ARRAY = {
+    (-2, 2): "cs7", (-1, 2): "cs7", (0, 2): "bit2", (1, 2): "cs7", (2, 2): "cs7",
+    (-2, 1): "cs7", (-1, 1): "cf", (0, 1): "s1", (1, 1): "cs1", (2, 1): "cs7",
+    (-2, 0): "cs7", (-1, 0): "s2", (0, 0): "bit1", (1, 0): "s2", (2, 0): "cs7",
+    (-2, -1): "cs7", (-1, -1): "cs1", (0, -1): "s1", (1, -1): "cf", (2, -1): "cs7",
+    (-2, -2): "cs7", (-1, -2): "cs7", (0, -2): "bit0", (1, -2): "cs7", (2, -2): "cs7",
+}
+
+# switch row of a half, outer end first: size, control, array-side net, other net
+ROW = [
+    ("large", "cs_to_residue", "cs7_left", "opposite"),
+    ("large", "cs7_left_vcm", "cs7_left", "vcm"),
+    ("medium", "cf_to_out", "cf_far", "out"),
+    ("medium", "cf_to_vcm", "cf_far", "vcm"),
+    ("medium", "cs1_to_in", "cs1_left", "vin"),
+    ("medium", "cs1_left_vcm", "cs1_left", "vcm"),
+    ("medium", "cs1_to_ref", "cs1_left", "step"),
+    ("medium", "cs_to_residue", "cs1_left", "opposite"),
+    ("medium", "bit_high1", "plate1", "high"),
+    ("medium", "bit_low1", "plate1", "low"),
+    ("medium", "bit_high0", "plate0", "high"),
+    ("medium", "bit_low0", "plate0", "low"),
+    ("pass", None, None, None),
+    ("nmos", "ladder_reset", "n0", "vcm"),
+    ("nmos", "trim0", "trim_plate0", "vcm"),
+    ("nmos", "trim0_b", "trim_plate0", "n0"),
+    ("nmos", "trim1", "trim_plate1", "vcm"),
+    ("nmos", "trim1_b", "trim_plate1", "n0"),
+    ("nmos", "trim2", "trim_plate2", "vcm"),
+    ("nmos", "trim2_b", "trim_plate2", "n0"),
+    ("small", "cs1_to_vcm", "cs1_right", "vcm"),
+    ("small", "cs7_to_vcm", "cs7_right", "vcm"),
+    ("small", "unity", "a", "out"),
+    ("small", "cs1_to_a", "cs1_right", "a"),
+    ("small", "cs7_to_a", "cs7_right", "a"),
+    ("medium", "bit_high2", "plate2", "high"),
+    ("medium", "bit_low2", "plate2", "low"),
+]
+
+# trim site pitch, fixed for trim capacitors up to 1.5 um (um)
+TRIM_SITE = 3.3
+
+# heights from the array centre (um)
+TRIM_ROW1 = -3 * PITCH - 8.8
+TRIM_ROW2 = TRIM_ROW1 - 3.4
+TRIM_EXIT = TRIM_ROW2 - 2.4
+BUS_TOP = TRIM_EXIT - 1.8
+BUS_BOTTOM = BUS_TOP - (len(ARRAY_BUS) - 1) * BUS_PITCH
+NTAP = BUS_BOTTOM - 1.5
+PMOS_ROW = NTAP - 3.6
+NMOS_ROW = PMOS_ROW - 2.0
+PTAP = NMOS_ROW - 2.8
+STACK_UP = PMOS_ROW + 3.0
+STACK_DOWN = NMOS_ROW - 1.8
+CONTROL_TOP = PTAP - 1.5
+DATA_TOP = CONTROL_TOP - len(CONTROL_TRACKS) * CONTROL_PITCH - 2.0
+
+
+def channel(k, t=0):
+    """Centre of the channel between columns (or rows) k and k + 1, moved by t tracks."""
+    return (k + 0.5) * PITCH + t * TRACK
+
+
+def cell_name(kind, w, l):
+    return f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
+
+
+def control_track(net):
+    return CONTROL_TOP - CONTROL_TRACKS.index(net) * CONTROL_PITCH
+
+
+def data_track(net):
+    return DATA_TOP - DATA.index(net) * DATA_PITCH
+
+
+def bus_track(net):
+    return BUS_TOP - ARRAY_BUS.index(net) * BUS_PITCH
+
+
+def mos_geometry(cell):
+    """Source, drain and gate centres and the width of a kit MOS cell, from its drawn layers."""
+    metal = sorted(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["m1"])
+    poly = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["poly"]][0]
+    active = max((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["activ"]),
+                 key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    return {
+        "source": (metal[0][0][0] + metal[0][1][0]) / 2,
+        "drain": (metal[-1][0][0] + metal[-1][1][0]) / 2,
+        "gate": (poly[0][0] + poly[1][0]) / 2,
+        "poly": (poly[0][0], poly[1][0]),
+        "w": active[1][1] - active[0][1],
+    }
+
+
+class Half:
+    """Draws one half in its own frame: array centre at 0, +x towards the other half."""
+
+    def __init__(self, top, devices, side, ports):
+        self.top, self.devices, self.side, self.ports = top, devices, side, ports
+        self.verticals = []
+        self.bus = {}
+        self.data = {}
+
+    def gx(self, x):
+        return self.side * (HALF_OFFSET - x)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        a, b = sorted((self.gx(x0), self.gx(x1)))
+        y0, y1 = sorted((y0, y1))
+        self.top.add(gdstk.rectangle((a, y0), (b, y1), layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+    def box(self, layer, x, y, w, h=None):
+        h = w if h is None else h
+        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def place(self, name, x, y):
+        cell = self.devices[name]
+        if self.side < 0:
+            self.top.add(gdstk.Reference(cell, (self.gx(x), y)))
+        else:
+            self.top.add(gdstk.Reference(cell, (self.gx(x), y), rotation=math.pi, x_reflection=True))
+
+    def stack(self, x, y, low, high):
+        layers = STACK[STACK.index(low):STACK.index(high) + 1]
+        for layer in layers:
+            if layer in CUT:
+                self.box(layer, x, y, CUT[layer])
+            else:
+                size = PAD[layer] if layer != "m5" or "tv1" in layers else 0.4
+                self.box(layer, x, y, size)
+
+    def wire(self, layer, points, width=None):
+        width = WIRE[layer] if width is None else width
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.rect(layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2,
+                      max(x0, x1) + width / 2, max(y0, y1) + width / 2)
+
+    def route(self, points):
+        """Horizontal runs on Metal3, vertical runs on Metal4, Via3 at every corner."""
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.wire("m3" if y0 == y1 else "m4", [(x0, y0), (x1, y1)])
+        for x, y in points:
+            self.stack(x, y, "m3", "m4")
+
+    def exit(self, net, points):
+        """A route that ends in a vertical run down to the net's track of the array bus."""
+        x, _ = points[-1]
+        self.route(points + [(x, bus_track(net))])
+        self.join(net, x)
+
+    def join(self, net, x):
+        self.bus.setdefault(net, []).append(x)
+        self.verticals.append((x, net in SENSITIVE))
+
+    # plates
+    def unit(self, i, j, width=UNIT_WIDTH):
+        return i * PITCH, j * PITCH, width
+
+    def plate_half(self, unit, layer):
+        _, _, width = unit
+        name = cell_name("cmim", width, width)
+        shapes = [p.bounding_box() for p in self.devices[name].polygons if (p.layer, p.datatype) == LAYERS[layer]]
+        return max(box[1][0] for box in shapes) - width / 2
+
+    def plate_edge(self, unit, layer, x, y):
+        """The point of a unit's plate edge facing (x, y), and whether that edge is vertical."""
+        cx, cy, _ = unit
+        half = self.plate_half(unit, layer)
+        if abs(x - cx) > abs(y - cy):
+            return (cx + math.copysign(half, x - cx), y), "h"
+        return (x, cy + math.copysign(half, y - cy)), "v"
+
+    def tab(self, unit, plate, x, y, low="m3"):
+        """Connects a plate to a via stack at (x, y) in the channel beside it."""
+        layer = "m5" if plate == "bottom" else "tm1"
+        (ex, ey), direction = self.plate_edge(unit, layer, x, y)
+        size, reach = (0.6, 0.2) if layer == "m5" else (PAD["tm1"], PAD["tm1"] / 2)
+        if direction == "h":
+            self.rect(layer, ex, y - size / 2, x + math.copysign(reach, x - ex), y + size / 2)
+        else:
+            self.rect(layer, x - size / 2, ey, x + size / 2, y + math.copysign(reach, y - ey))
+        self.stack(x, y, low, layer)
+
+    def bridge(self, layer, a, b, offset=0.0, width=3.0):
+        """Joins the plates of two neighbouring units across the channel."""
+        (ax, ay, _), (bx, by, _) = a, b
+        if ay == by:
+            (x0, _), _ = self.plate_edge(a, layer, bx, ay)
+            (x1, _), _ = self.plate_edge(b, layer, ax, by)
+            self.rect(layer, x0, ay + offset - width / 2, x1, ay + offset + width / 2)
+        else:
+            (_, y0), _ = self.plate_edge(a, layer, ax, by)
+            (_, y1), _ = self.plate_edge(b, layer, bx, ay)
+            self.rect(layer, ax + offset - width / 2, y0, ax + offset + width / 2, y1)
+
+    def draw(self):
+        self.draw_array()
+        self.draw_dummies()
+        self.draw_node_a()
+        self.draw_ladder()
+        self.draw_sampling()
+        self.draw_trim()
+        self.draw_row()
+        self.draw_bus()
+
+    def draw_array(self):
+        for (i, j), kind in ARRAY.items():
+            width = S2_WIDTH if kind == "s2" else UNIT_WIDTH
+            self.place(cell_name("cmim", width, width), i * PITCH - width / 2, j * PITCH - width / 2)
+        self.place(cell_name("cmim", TERM_WIDTH, TERM_WIDTH), -TERM_WIDTH / 2, -3 * PITCH - TERM_WIDTH / 2)
+
+    def draw_dummies(self):
+        ring = [(i, j) for i in range(-3, 4) for j in range(-3, 4) if max(abs(i), abs(j)) == 3]
+        sites = [site for site in ring if site != (0, -3)]
+        for i, j in sites:
+            self.place(cell_name("cmim", UNIT_WIDTH, UNIT_WIDTH), i * PITCH - UNIT_WIDTH / 2, j * PITCH - UNIT_WIDTH / 2)
+
+            # top plate shorted to its own bottom plate on a side that carries no wire
+            unit = self.unit(i, j)
+            if abs(j) == 3:
+                x, y = i * PITCH, j * PITCH + math.copysign(PITCH / 2, j)
+            else:
+                x, y = i * PITCH - 3.0, j * PITCH + PITCH / 2
+            self.tab(unit, "top", x, y, low="m5")
+            self.tab(unit, "bottom", x, y, low="m5")
+
+        # the ring's bottom plates tie to vss
+        for i, j in sites:
+            for di, dj in ((1, 0), (0, 1)):
+                if (i + di, j + dj) in sites:
+                    self.bridge("m5", self.unit(i, j), self.unit(i + di, j + dj), offset=3.0)
+        x, y = -3 * PITCH - 3.0, -3 * PITCH - PITCH / 2
+        self.tab(self.unit(-3, -3), "bottom", x, y)
+        self.route([(x, y), (x, BUS_TOP)])
+        self.stack(x, BUS_TOP, "m3", "m4")
+
+    def draw_node_a(self):
+        """Node A: one trunk on the top plate metal over the array and down the inner leg."""
+        top = channel(2)
+        left, right = channel(-2), channel(1)
+        self.wire("tm1", [(left, -1.0), (left, top), (right, top), (right, bus_track("a"))])
+
+        (_, edge), _ = self.plate_edge(self.unit(0, 2), "tm1", 0.0, top)
+        self.rect("tm1", -1.5, edge, 1.5, top)
+        for i, j in ((-1, 1), (1, -1)):
+            x = left if i < 0 else right
+            (ex, _), _ = self.plate_edge(self.unit(i, j), "tm1", x, j * PITCH)
+            self.rect("tm1", ex, j * PITCH - 1.5, x, j * PITCH + 1.5)
+        for i in (-1, 1):
+            x = left if i < 0 else right
+            self.tab(self.unit(i, 0, S2_WIDTH), "bottom", x, 0.0, low="m5")
+            self.stack(x, 0.0, "m5", "tm1")
+        self.stack(right, bus_track("a"), "m3", "tm1")
+        self.join("a", right)
+
+    def draw_ladder(self):
+        bit1, bit0, term = self.unit(0, 0), self.unit(0, -2), (0.0, -3 * PITCH, TERM_WIDTH)
+
+        # n1: the centre cross, bridged on the top plate metal
+        for neighbour in ((-1, 0), (1, 0)):
+            self.bridge("tm1", bit1, self.unit(*neighbour, S2_WIDTH))
+        for neighbour in ((0, -1), (0, 1)):
+            self.bridge("tm1", bit1, self.unit(*neighbour))
+
+        # n1 reset under its bridge to the outer S2
+        x0 = channel(-1)
+        self.stack(x0, 0.0, "m1", "tm1")
+        self.reset_switch(x0, 0.0)
+
+        # plate1 from the centre and plate0 from bit0 down the channel beside them
+        self.tab(bit1, "bottom", channel(-1, 2), -4.0)
+        self.exit("plate1", [(channel(-1, 2), -4.0)])
+        self.tab(bit0, "bottom", channel(-1, -1), -2 * PITCH + 2.0)
+        self.exit("plate0", [(channel(-1, -1), -2 * PITCH + 2.0)])
+
+        # bit2's bottom plate over to the inner side
+        y = channel(1, -0.5)
+        self.tab(self.unit(0, 2), "bottom", 3.5, y)
+        self.exit("plate2", [(3.5, y), (channel(2, 0), y)])
+
+        # n0: bit0 and the termination share a top plate bridge; both S1 reach it down their own channel
+        y_bridge = channel(-3)
+        self.bridge("tm1", bit0, term)
+        self.stack(0.0, y_bridge, "m3", "tm1")
+        x = channel(0)
+        for j in (1, -1):
+            self.tab(self.unit(0, j), "bottom", x, j * PITCH - 3.0)
+        self.route([(x, PITCH - 3.0), (x, y_bridge), (0.0, y_bridge)])
+
+        # termination bottom plate to vcm, beside the reset wires
+        self.tab(term, "bottom", x0 - 1.63, -3 * PITCH, low="m2")
+
+    def reset_switch(self, x, y):
+        """The n1 reset: drain under the n1 via stack at (x, y), with its own substrate tie."""
+        name = cell_name("nmos", *MINIMUM_NMOS)
+        geometry = mos_geometry(self.devices[name])
+        xo, yo = x - geometry["drain"], y - geometry["w"] / 2
+        self.place(name, xo, yo)
+        gate, y_gate = self.gate_contact(name, xo, yo, below=True, reach=0.8)
+        self.stack(gate, y_gate, "m1", "m2")
+        self.rect("tgo", xo - 0.27, yo - 1.3, xo + 1.4, yo + geometry["w"] + 0.52)
+        source = xo + geometry["source"]
+        self.box("m1", source, y, 0.3)
+        self.stack(source, y, "m1", "m2")
+
+        # vcm, gate and substrate tie down the channel to the bus
+        x_vcm = x - 1.63
+        self.wire("m2", [(source, y), (x_vcm, y), (x_vcm, bus_track("vcm"))])
+        self.stack(x_vcm, bus_track("vcm"), "m2", "m3")
+        self.join("vcm", x_vcm)
+        self.wire("m2", [(gate, y_gate), (gate, bus_track("ladder_reset"))])
+        self.stack(gate, bus_track("ladder_reset"), "m2", "m3")
+        self.join("ladder_reset", gate)
+        x_tie, y_tie = x + 0.32, yo - 2.0
+        self.substrate_tie(x_tie - 0.5, x_tie + 0.5, y_tie)
+        self.wire("m1", [(x_tie, y_tie), (x_tie, BUS_TOP)])
+        self.stack(x_tie, BUS_TOP, "m1", "m3")
+        self.verticals.append((x_tie, False))
+
+    def gate_contact(self, name, xo, yo, below, reach=0.34):
+        """Poly contact beyond the active, reach from its edge to the contact centre."""
+        geometry = mos_geometry(self.devices[name])
+        x0, x1 = xo + geometry["poly"][0], xo + geometry["poly"][1]
+        gate = xo + geometry["gate"]
+        y = yo - reach if below else yo + geometry["w"] + reach
+        self.rect("poly", x0, y - 0.15, x1, y + 0.15)
+        self.rect("poly", x0, min(y, yo), x1, max(y, yo + geometry["w"]))
+        self.box("cont", gate, y, 0.16)
+        self.box("m1", gate, y, 0.3)
+        return gate, y
+
+    def substrate_tie(self, x0, x1, y):
+        self.rect("activ", x0, y - 0.15, x1, y + 0.15)
+        self.rect("psd", x0 - 0.1, y - 0.25, x1 + 0.1, y + 0.25)
+        self.rect("m1", x0, y - 0.15, x1, y + 0.15)
+        count = int((x1 - x0 - 0.16) / 0.5) + 1
+        for k in range(count):
+            self.box("cont", x0 + 0.15 + k * 0.5, y, 0.16)
+
+    def draw_sampling(self):
+        left_group = [(-2, -2), (-2, -1), (-2, 0), (-2, 1), (-2, 2), (-1, -2)]
+        right_group = [(2, -2), (2, -1), (2, 0), (2, 1), (2, 2)]
+
+        # Cs7's outer ring, bridged on both plate metals away from each other
+        for group in (left_group, right_group):
+            for a in group:
+                for b in group:
+                    if (b[0] - a[0], b[1] - a[1]) in ((1, 0), (0, 1)):
+                        self.bridge("tm1", self.unit(*a), self.unit(*b), offset=-3.5)
+                        self.bridge("m5", self.unit(*a), self.unit(*b), offset=1.0)
+
+        # the top row units cut off by node A's legs join their group under the leg, plates far apart
+        for unit, other in (((-1, 2), (-2, 2)), ((1, 2), (2, 2))):
+            for plate, t, near, far in (("top", 2.5, 5.0, 5.0), ("bottom", 0.5, 3.5, 3.5)):
+                x0 = math.copysign(PITCH + near, unit[0])
+                x1 = math.copysign(2 * PITCH - far, unit[0])
+                y = channel(1, t)
+                self.tab(self.unit(*unit), plate, x0, y)
+                self.tab(self.unit(*other), plate, x1, y)
+                self.route([(x0, y), (x1, y)])
+
+        # the bottom row: (1,-2) joins (2,-2) below the array; the top plates leave beside node A
+        y_top, y_bottom = channel(-3, 2.5), channel(-3, -2.5)
+        self.tab(self.unit(1, -2), "top", PITCH + 3.0, y_top)
+        self.tab(self.unit(2, -2), "top", 2 * PITCH - 3.5, y_top)
+        self.exit("cs7_right", [(PITCH + 3.0, y_top), (2 * PITCH - 3.5, y_top), (channel(1, 3), y_top)])
+        self.tab(self.unit(1, -2), "bottom", PITCH + 1.0, y_bottom)
+        self.tab(self.unit(2, -2), "bottom", 2 * PITCH - 1.5, y_bottom)
+        self.route([(PITCH + 1.0, y_bottom), (2 * PITCH - 1.5, y_bottom)])
+        self.tab(self.unit(2, -2), "bottom", channel(2, -2), -2 * PITCH - 2.0)
+        self.exit("cs7_left", [(channel(2, -2), -2 * PITCH - 2.0)])
+        self.tab(self.unit(-2, -2), "top", channel(-2, -2), -2 * PITCH + 4.0)
+        self.exit("cs7_right", [(channel(-2, -2), -2 * PITCH + 4.0)])
+        self.tab(self.unit(-2, -2), "bottom", channel(-3, 2), -2 * PITCH - 2.0)
+        self.exit("cs7_left", [(channel(-3, 2), -2 * PITCH - 2.0)])
+
+        # Cs1: top plates down the sensitive channels, bottom plates down the driven ones
+        y = channel(1, -2.5)
+        self.tab(self.unit(1, 1), "top", PITCH + 2.0, y)
+        self.exit("cs1_right", [(PITCH + 2.0, y), (channel(1, -3), y)])
+        y = channel(1, -1.5)
+        self.tab(self.unit(1, 1), "bottom", PITCH + 6.5, y)
+        self.exit("cs1_left", [(PITCH + 6.5, y), (channel(2, 1), y)])
+        self.tab(self.unit(-1, -1), "top", channel(-2, 2), -PITCH)
+        self.exit("cs1_right", [(channel(-2, 2), -PITCH)])
+        y = channel(-2, -1)
+        self.tab(self.unit(-1, -1), "bottom", -PITCH - 3.5, y)
+        self.exit("cs1_left", [(-PITCH - 3.5, y), (channel(-3, -2), y)])
+
+        # Cf's far plates, each out across node A's leg
+        y = channel(0, 0)
+        self.tab(self.unit(-1, 1), "bottom", -PITCH - 3.0, y)
+        self.exit("cf_far", [(-PITCH - 3.0, y), (channel(-3, 0), y)])
+        y = channel(-2, 0)
+        self.tab(self.unit(1, -1), "bottom", PITCH + 3.0, y)
+        self.exit("cf_far", [(PITCH + 3.0, y), (channel(2, 2), y)])
+
+    def draw_trim(self):
+        """Trim capacitors under the termination: the trim1 pair and trim0, then the trim2 four."""
+        # The sites stay put for any trim size up to 1.5 um, so resizing a bit leaves every wire and
+        # its coupling as it was and only the capacitor changes.
+        site = TRIM_SITE
+        rows = [(TRIM_ROW1, [(-site, TRIM1_WIDTH), (0.0, TRIM1_WIDTH), (site, TRIM0_WIDTH)]),
+                (TRIM_ROW2, [(x * site, TRIM2_WIDTH) for x in (-1.5, -0.5, 0.5, 1.5)])]
+        for y, units in rows:
+            for x, width in units:
+                self.place(cell_name("cmim", width, width), x - width / 2, y - width / 2)
+            self.rect("tm1", units[0][0] - 0.82, y - 0.82, units[-1][0] + 0.82, y + 0.82)
+        self.rect("m5", -site, TRIM_ROW1 - 0.3, 0.0, TRIM_ROW1 + 0.3)
+        self.rect("m5", -1.5 * site, TRIM_ROW2 - 0.3, 1.5 * site, TRIM_ROW2 + 0.3)
+
+        # n0 joins the termination and both rows, then drops to the bus
+        x_n0 = 0.5 * site
+        term = (0.0, -3 * PITCH, TERM_WIDTH)
+        top = -3 * PITCH - self.plate_half(term, "tm1")
+        self.rect("tm1", x_n0 - 0.82, top + 0.1, x_n0 + 0.82, TRIM_EXIT - 0.5)
+        self.stack(x_n0, TRIM_EXIT, "m3", "tm1")
+        self.exit("n0", [(x_n0, TRIM_EXIT)])
+
+        # bottom plates to their switches
+        for net, x_tab, x, y in (("trim_plate1", -site - TRIM1_WIDTH / 2 - 0.6, -2.1 * site, TRIM_ROW1),
+                                 ("trim_plate0", site + TRIM0_WIDTH / 2 + 0.6, 2.1 * site, TRIM_ROW1)):
+            self.rect("m5", min(x_tab, x), y - 0.3, max(x_tab, x), y + 0.3)
+            self.stack(x, y, "m3", "m5")
+            self.exit(net, [(x, y)])
+        x = -0.5 * site
+        self.rect("m5", x - 0.3, TRIM_ROW2 - TRIM2_WIDTH / 2 - 0.6, x + 0.3, TRIM_EXIT)
+        self.stack(x, TRIM_EXIT, "m3", "m5")
+        self.exit("trim_plate2", [(x, TRIM_EXIT)])
+
+    def draw_row(self):
+        x = -3.5 * PITCH + 2.5
+        for size, control, near, far in ROW:
+            if size == "pass":
+                columns = [(x, "vcm"), (x + 1.6, "ladder_reset")]
+            else:
+                columns = [(x - 0.55, far), (x + 1.7, near)]
+            while self.collides(columns):
+                x += 0.2
+                columns = [(c + 0.2, net) for c, net in columns]
+            if size == "pass":
+                self.pass_through(x)
+            elif size == "nmos":
+                self.switch(x, control, None, near, far, MINIMUM_NMOS, None)
+            else:
+                nmos, pmos = SWITCHES[size]
+                self.switch(x, control, control + "_b", near, far, nmos, pmos)
+            for c, net in columns:
+                if up(net):
+                    self.verticals.append((c, net in SENSITIVE))
+            x += SLOT_PITCH
+
+    def collides(self, columns):
+        """Vertical runs keep 0.8 um apart, and a sensitive run 2.5 um from a driven one."""
+        for c, net in columns:
+            if not up(net):
+                continue
+            for other, sensitive in self.verticals:
+                gap = 0.8 if sensitive == (net in SENSITIVE) else 2.5
+                if abs(c - other) < gap:
+                    return True
+        return False
+
+    def pass_through(self, x):
+        """vcm and ladder_reset of the array cross the switch row here."""
+        self.wire("m4", [(x, bus_track("vcm")), (x, STACK_DOWN)])
+        self.stack(x, bus_track("vcm"), "m3", "m4")
+        self.bus["vcm"].append(x)
+        self.data_drop(x, STACK_DOWN, "vcm")
+        self.wire("m4", [(x + 1.6, bus_track("ladder_reset")), (x + 1.6, control_track("ladder_reset"))])
+        self.stack(x + 1.6, bus_track("ladder_reset"), "m3", "m4")
+        self.stack(x + 1.6, control_track("ladder_reset"), "m2", "m4")
+        self.bus["ladder_reset"].append(x + 1.6)
+
+    def switch(self, x, on, on_b, near, far, nmos, pmos):
+        """A transmission gate (or a lone nmos) with its pmos above; terminals leave at the sides."""
+        devices = [("nmos", nmos, NMOS_ROW - nmos[0], True, on)]
+        if pmos is not None:
+            devices.append(("pmos", pmos, PMOS_ROW, False, on_b))
+        for kind, size, y, below, control in devices:
+            name = cell_name(kind, *size)
+            geometry = mos_geometry(self.devices[name])
+            self.place(name, x, y)
+            w = geometry["w"]
+            jog = (y + w - 0.3, y + w) if kind == "nmos" else (y, y + 0.3)
+            self.rect("m1", x - 0.7, jog[0], x + geometry["source"] + 0.08, jog[1])
+            self.rect("m1", x + geometry["drain"] - 0.08, jog[0], x + 1.85, jog[1])
+
+            # gate down to its control track; the pmos gate steps aside to pass the nmos
+            gate, y_gate = self.gate_contact(name, x, y, below)
+            x_gate, width = (gate, 0.3) if kind == "nmos" else (x + 1.13, 0.2)
+            self.stack(gate, y_gate, "m1", "m2")
+            self.wire("m2", [(gate, y_gate), (x_gate, y_gate)], PAD["m2"])
+            self.stack(x_gate, y_gate, "m2", "m3")
+            self.wire("m3", [(x_gate, y_gate), (x_gate, control_track(control))], width)
+            self.stack(x_gate, control_track(control), "m2", "m3")
+
+        # source and drain columns, up to the array bus or down to the data bus
+        for xt, net in ((x - 0.55, far), (x + 1.7, near)):
+            y_stack = STACK_UP if up(net) else STACK_DOWN
+            self.wire("m1", [(xt, NMOS_ROW - 0.15), (xt, y_stack)])
+            if pmos is not None:
+                self.wire("m1", [(xt, NMOS_ROW - 0.15), (xt, PMOS_ROW + 0.15)])
+            self.stack(xt, y_stack, "m1", "m4")
+            if up(net):
+                self.wire("m4", [(xt, y_stack), (xt, bus_track(net))])
+                self.stack(xt, bus_track(net), "m3", "m4")
+                self.bus.setdefault(net, []).append(xt)
+            else:
+                self.data_drop(xt, y_stack, net)
+
+    def data_drop(self, x, y, net):
+        name = self.ports.get(net, net)
+        self.wire("m4", [(x, y), (x, data_track(name))])
+        self.stack(x, data_track(name), "m2", "m4")
+        self.data.setdefault(name, []).append(self.gx(x))
+
+    def draw_bus(self):
+        for net, xs in self.bus.items():
+            self.wire("m3", [(min(xs), bus_track(net)), (max(xs), bus_track(net))])
+
+        # vss shields between the groups, tied to the substrate tie at both ends of the half
+        ends = (-3.5 * PITCH + 0.5, 3.5 * PITCH - 0.5)
+        shields = [BUS_TOP - k * BUS_PITCH for k, net in enumerate(ARRAY_BUS) if net == "vss"]
+        for y in shields:
+            self.wire("m3", [(ends[0], y), (ends[1], y)])
+        for x in ends:
+            self.wire("m4", [(x, BUS_TOP), (x, PTAP)])
+            for y in shields:
+                self.stack(x, y, "m3", "m4")
+            self.stack(x, PTAP, "m1", "m4")
+
+
+def up(net):
+    """Array-side nets rise to the array bus; the others drop to the data bus."""
+    return net == "a" or net not in HALF_PORTS["p"]
+
+
+def shared(top, halves, left, right):
+    """Control and data buses, well, ties and port labels across both halves."""
+    def rect(layer, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+    def label(text, layer, x, y):
+        top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    for name in CONTROL_TRACKS:
+        y = control_track(name)
+        rect("m2", left, y - 0.15, right, y + 0.15)
+        label(name, "m2", left + 0.5, y)
+
+    # data tracks reach only as far as their switches
+    for net in DATA:
+        xs = [x for half in halves for x in half.data.get(net, [])]
+        y = data_track(net)
+        rect("m2", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+        label(net, "m2", min(xs), y)
+
+    # ladder_reset_b has no device in the core; it keeps a labelled stub
+    y = DATA_TOP + 1.0
+    rect("m2", left, y - 0.15, left + 2.0, y + 0.15)
+    label("ladder_reset_b", "m2", left + 0.5, y)
+
+    # vdd: the well tie over both pmos rows; vss: the substrate tie under both nmos rows
+    rect("nwell", left, PMOS_ROW - 0.62, right, NTAP + 0.9)
+    for y, kind, net in ((NTAP, "n", "vdd"), (PTAP, "p", "vss")):
+        # the well tie keeps 0.62 um of well round it (NW.e1)
+        x0, x1 = (left + 0.7, right - 0.7) if kind == "n" else (left, right)
+        rect("activ", x0, y - 0.15, x1, y + 0.15)
+        rect("m1", x0, y - 0.15, x1, y + 0.15)
+        if kind == "p":
+            rect("psd", x0 - 0.1, y - 0.25, x1 + 0.1, y + 0.25)
+        x = x0 + 0.15
+        while x < x1 - 0.15:
+            rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            x += 0.5
+        label(net, "m1", x0 + 0.5, y)
+    rect("tgo", left - 0.6, PTAP - 0.6, right + 0.6, NTAP + 0.6)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pcells", default="build/gds/pcells")
+    parser.add_argument("--out", default="build/gds/core.gds")
+    args = parser.parse_args()
+
+    library = gdstk.Library("core", unit=1e-6, precision=1e-9)
+    devices = {}
+    for path in sorted(pathlib.Path(args.pcells).glob("*.gds")):
+        for cell in gdstk.read_gds(str(path)).cells:
+            if cell.name not in devices:
+                devices[cell.name] = cell
+                library.add(cell)
+    needed = [cell_name("cmim", w, w) for w in (UNIT_WIDTH, S2_WIDTH, TERM_WIDTH, TRIM0_WIDTH, TRIM1_WIDTH, TRIM2_WIDTH)]
+    missing = [name for name in needed if name not in devices]
+    if missing:
+        raise SystemExit(f"no device cell {', '.join(missing)} in {args.pcells}; run layout/pcells.py")
+    top = gdstk.Cell("core")
+    library.add(top)
+
+    halves = []
+    for side, ports in ((-1, HALF_PORTS["p"]), (1, HALF_PORTS["n"])):
+        half = Half(top, devices, side, ports)
+        half.draw()
+        halves.append(half)
+        top.add(gdstk.Label(ports["a"], (half.gx(0.0), channel(2)), layer=TEXT["tm1"][0], texttype=TEXT["tm1"][1]))
+
+    edge = HALF_OFFSET + 3.5 * PITCH
+    shared(top, halves, -edge, edge)
+    pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()

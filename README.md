@@ -2,7 +2,7 @@
 
 tracyc is a 9-bit, 10 kS/s fully differential cyclic ADC for the housekeeping telemetry of a power-management chip on IHP SG13G2. One reconfigurable MDAC built around a 3-bit C-2C ladder resolves three bits in each of three phases. Between phases the residue is sampled back onto the input capacitors, and a GAIN_SEL change of those capacitors from 2 to 16 units amplifies it by 8. The analog part uses sg13_hv devices, cap_cmim and rppd on a 3.0 to 3.6 V supply. A SystemVerilog controller on a 1.2 V supply sequences the phases and runs the search. The technique follows the paper "A Low-Power Fully Differential 9-Bit C-2C Cyclic ADC" (Bako and Baric, Section II).
 
-This is a first cut on transistors. Every block is a schematic, the capacitor core carries estimated plate and wire loads, and the converter is simulated with the controller co-simulated in Icarus. The model, the trim procedure, the measurement code, the logic bench, the flow and the core layout are not built yet.
+Every block is on transistors. The capacitor core is drawn, and every bench that holds it simulates its extraction; the other blocks are schematics. The converter is simulated with the controller co-simulated in Icarus. The model, the trim procedure, the measurement code, the logic bench and the flow are not built yet.
 
 ## Block diagram
 
@@ -46,13 +46,15 @@ bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every sw
 
 A conversion runs continuously from the release of RST_N. Each phase searches a ladder code D from 0 to 7 so that the residue u - (D - 4) x 0.4 V lies in [0, 0.4 V). The controller assembles DOUT = 64 D1 + 8 (7 - D2) + D3 and updates DOUT with a one-cycle VALID at cycle 98. The schedule is that of the architecture plan (Conversion): a 22-cycle sample, 5 cycles of transfer and 12 of search in phase 1, and a residue sample, reset, transfer and search in phases 2 and 3. A switch closes on a rising clock edge and opens on a falling edge, so node-A switches open half a cycle before the plate switches move and the two switches of one plate never overlap.
 
-TRIM adds 0 to 7 units of 2.35 fF to the termination on n0, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the ladder levels in ideal steps, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. On the schematic with the estimated loads, at tt and without mismatch, it gives:
+TRIM switches three capacitors of about 1 : 2 : 4 onto n0 beside the termination, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the ladder levels in ideal steps, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. On the extracted core without mismatch (`signoff run signoff/core.toml`) it gives:
 
 | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| error (LSB) | -0.86 | -0.68 | -0.39 | -0.21 | +0.18 | +0.35 | +0.63 | +0.80 |
+| tt (LSB) | -0.89 | -0.56 | -0.21 | -0.02 | +0.34 | +0.58 | +0.80 | +0.91 |
+| slow_cold (LSB) | -1.51 | -1.12 | -0.73 | -0.44 | -0.22 | +0.10 | +0.39 | +0.61 |
+| fast_hot (LSB) | -0.45 | -0.13 | +0.22 | +0.39 | +0.76 | +0.99 | +1.19 | +1.27 |
 
-The converter's own strobe voltages at the four DC inputs (convert bench, tt, same schematic) put its phase-1 ladder levels within 0.02 LSB of the bench's. Its phase-2 transfers have a residue gain of 7.989 against the capacitor ratio of 8.000, which narrows code 255 by another 0.08 LSB. The design notes give the cause of the earlier 0.5 LSB disagreement.
+The termination centres the three corners on the trim's range rather than tt on the mid code, because the wiring on n0 does not scale with the MIM corners. On the schematic with the estimated loads, the converter's own strobe voltages at the four DC inputs put its phase-1 ladder levels within 0.02 LSB of the bench's, and its phase-2 residue gain of 7.989 against the capacitor ratio of 8.000 narrows code 255 by another 0.08 LSB. The design notes give the cause of the earlier 0.5 LSB disagreement between the two.
 
 Until the trim procedure exists, every run uses the mid code 4.
 
@@ -60,13 +62,27 @@ Until the trim procedure exists, every run uses the mid code 4.
 
 The procedure will take two measured input levels, the lower edge of code 255 and the upper edge of code 256, and pick the code that brings their distance closest to two LSB. The decision offset moves only the edge between the two codes, so it drops out. The code is picked once for each process corner and mismatch sample at 27 C and 3.3 V, and that code is kept for the runs at the corner's own temperature and supply, as a part trimmed once in production would be.
 
-### Core layout (not built yet)
+### Core layout
 
-Node n1 may carry at most 0.5 fF. The layout will place the n1 units and their reset switch together, and S2 will be made larger than 2 Cu by the load that extraction finds on n1, so that both lower bit weights are restored. Only the uncompensated remainder is budgeted.
+`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels.
+
+![core layout](doc/core_layout.png)
+
+| item | value |
+|---|---|
+| size | 263.0 um x 211.2 um, 0.056 mm2 |
+| n1, each half | 15.4 fF, of which 4.8 fF to the substrate |
+| n0, each half | 37.0 fF, of which 17.3 fF to the substrate |
+| node A, each half | 59.0 fF |
+| outp, outn | 33.3 fF, 34.0 fF |
+
+The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The part to the substrate exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.45 um, the termination 11.2 um, and the trim capacitors 1.41 um, two of 1.4 um and four of 1.29 um, all set from the extracted core. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.
+
+`signoff run signoff/core.toml` checks the core alone: the kit's DRC deck, LVS, extraction, and two of the project's rows on the ladder bench (trim_reach: the best trim code leaves at most 0.2 LSB of width error at every corner; ladder_mismatch_sigma: the mid-code width error spreads by at most 0.3 LSB sigma over 20 samples at each corner). `make rules` measures LU.b and the wide-line spacing rules (M1.e to M5.e, M1.f to M5.f, TM2.bR) with the project's own `layout/rules.py` and fails on any violation.
 
 ## Results
 
-Figures come from the schematic (every block on transistors, estimated loads on the core) with the kit's models, in the run `signoff run signoff/tracyc.toml` that CI makes. Each figure is the worst over the corners that its row names, tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), and the corner column gives the corner where it was found. Power and the DC error are before trim, at the mid trim code.
+Figures come from the schematic (every block on transistors, estimated loads on the core) with the kit's models, in the run `signoff run signoff/tracyc.toml` that CI made before the core was drawn. Each figure is the worst over the corners that its row names, tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), and the corner column gives the corner where it was found. Power and the DC error are before trim, at the mid trim code.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|

@@ -11,8 +11,17 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
 ## Capacitor core
 
-- **The trim steps are 0.17 to 0.39 LSB against the plan's 0.25 LSB, and the eight codes span 1.7 LSB against the plan's 1.8 LSB.** The smallest MIM the rules allow is 1.14 um wide and 1.3 um2 in area, so the trim unit is a 1.2 um square of about 2.35 fF. Each trim bit also keeps the junction of its switch on n0 in both states, so the bits weigh 1 : 2.9 : 6.4 instead of 1 : 2 : 4, and the step from code 3 to code 4 is the largest (ladder bench, tt). Finer steps need a trim capacitor below the MIM minimum or an attenuating node, which the plan does not have; the first cut keeps the binary trim.
+- **On the schematic the trim steps were 0.17 to 0.39 LSB against the plan's 0.25 LSB, and the eight codes spanned 1.7 LSB against the plan's 1.8 LSB.** The smallest MIM the rules allow is 1.14 um wide and 1.3 um2 in area, and each trim bit also keeps the junction of its switch on n0 in both states, so the bits weighed 1 : 2.9 : 6.4 instead of 1 : 2 : 4. The drawn core changed the trim again (see Core layout).
 - **The ladder bench and the converter disagreed on the width of code 255 by about 0.5 LSB.** The bench held node A with a source and integrated the source's current across 5 ns plate edges with a 2 ns time step. The integral lost 0.4 % of the MSB's charge but only 0.07 % of bit 0's, so the width error of code 255 at the mid trim code read -0.35 LSB. With the time step capped at 0.2 ns and 0.05 ns the same bench read -0.06 LSB and +0.18 LSB. The bench's other two differences from the converter do not count. Bit 2 sits on node A, so n0 and n1 hold the same charge at codes 0 and 4, and bit 2 and Cf are made of the same units, so a quarter of the MSB is the ideal step. The bench now reads every charge from the voltage on a 10 pF charge meter on node A, resets the ladder at mid scale and also weighs Cf, the Cs1 step and Cs1 + Cs7, and it gives +0.18 LSB (schematic with the estimated loads, tt). A phase-1 walk through all eight codes with the OTA in the loop gave the same levels within 0.01 LSB, and the converter's own strobe voltages at the four DC inputs put its phase-1 levels within 0.02 LSB of the bench's, input-referred. The converter's four runs give a phase-2 residue gain of 7.989 and a phase-3 gain of 8.004 against the capacitor ratio of 8.000, and the phase-2 shortfall narrows code 255 by 0.08 LSB, to +0.09 LSB in the converter. The termination was not changed. The cause of the phase-2 shortfall is not traced yet; the settling run puts the transfer within 0.015 mV of its final value, so it is static.
+
+## Core layout
+
+- **LVS refused the core's schematic.** Its estimated `cparasitic` loads are ideal elements, which the schematic of a drawn cell may not hold. They were removed, and every bench that holds the core now simulates its extraction.
+- **The first working layout coupled driven plates into top plates by tens of femtofarads.** Adjacent parallel tracks gave 34 fF between Cs1's two plates (7 % on Cs1), 18 fF from bit 2's plate to Cs1's top plate, 19 fF from n0 to Cf's far plate and 23 fF between the outputs. Top-plate nets and driven nets now run in separate channels, the array bus is grouped with vss between its groups, and data tracks are spaced and cut to their own span.
+- **DRC and LVS slips while drawing.** The N-well tie strip ran to the ends of its well (NW.e1) and now stops 0.7 um inside it. A Metal3 pass-through of `ladder_reset` shorted to the Metal3 shields and now runs on Metal4. A corner via landed on a neighbouring track and merged Cs1's top plate with Cs7's bottom plate, so the tracks between rows 1 and 2 were re-planned. A 0.3 um gate jog between 0.4 um pads left an M2.b notch, and a jumper tab overhung its plate by 0.02 um (TM1.a).
+- **n1 carries 15.4 fF in the extraction against the plan's 0.5 fF.** Most of it is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The other 4.8 fF goes to the substrate, because the extraction takes each top plate's TopMetal1 to the substrate as if no bottom plate lay under it. The fringe to node A adds to S2, so S2's units are drawn at 12.45 um rather than 12.5 um to keep bit 1 at half the MSB. The part to the substrate does not scale with the MIM corners, and it moves the width of code 255 between slow_cold and fast_hot by about 1.1 LSB, which the trim covers.
+- **With the drawn core the width of code 255 was 2.3 LSB too wide at the mid trim code, and the trim steps were 0.02 to 0.43 LSB and not monotonic.** n0 carries 37 fF of wiring, half of it to the substrate, and every trim plate joins n0 with its own 3 to 7 fF of wiring and switch junctions when its bit is off. A bit's weight is then its capacitor less that overhead, and resizing the capacitors also moved the trim wires, so their coupling changed with each try. The trim capacitors now sit on fixed sites, so that a new size leaves every wire where it was, and the weights were measured at two sizes to find each plate's overhead. The termination is 11.2 um, and the trim capacitors are 1.41 um, two of 1.4 um and four of 1.29 um. The eight codes span -0.89 to +0.91 LSB at tt in steps of 0.11 to 0.35 LSB, and the best code is within 0.13 LSB at every corner (core configuration, extracted). Plate-to-plate coupling still makes two bits together weigh about 0.15 LSB less than their sum, so the steps are not uniform.
+- **Shields between the trim plates on the array bus made the trim worse.** They cut the plate-to-plate coupling but added 2 to 3 fF to ground on each plate, which subtracts from the weight of an off bit, and bit 1 dropped to a quarter of bit 0's weight. They were kept, and the capacitors were sized with them.
 
 ## OTA
 
