@@ -3,7 +3,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KLAYOUT_TECH = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps gmid rtl gds core-png convert pytest signoff test
+.PHONY: all deps gmid rtl gds core-png rules convert pytest signoff test
 
 all: deps gmid rtl gds
 
@@ -32,6 +32,10 @@ doc/core_layout.png: layout/core_png.py build/gds/core.gds
 
 core-png: doc/core_layout.png
 
+# own measurement of LU.b and the wide-line spacing rules on the drawn core
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/core.gds
+
 # one conversion of a default input at the typical corner
 VIN_MV ?= 3.125
 convert: rtl
@@ -49,4 +53,4 @@ signoff: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: all pytest signoff
+test: all pytest rules signoff

@@ -111,7 +111,7 @@ A conversion run skips the operating point, because the controller drives its re
 
 ## Use
 
-The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and make.
+The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with the packages of `requirements.txt` (numpy, pytest, gdstk and klayout), and make.
 
 Convert the default input (+3.125 mV) at tt and print the code:
 
@@ -121,4 +121,4 @@ Run the tests, which install the Python packages of `requirements.txt`, build ev
 
     make test
 
-`make gmid` alone writes the gm/ID tables to `build/gmid/`, and `make convert VIN_MV=-403.125` converts another input.
+`make gds` alone builds the core's layout, `make rules` measures its LU.b and wide-line spacing, `make gmid` writes the gm/ID tables to `build/gmid/`, and `make convert VIN_MV=-403.125` converts another input.

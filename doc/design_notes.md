@@ -23,6 +23,13 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **With the drawn core the width of code 255 was 2.3 LSB too wide at the mid trim code, and the trim steps were 0.02 to 0.43 LSB and not monotonic.** n0 carries 37 fF of wiring, half of it to the substrate, and every trim plate joins n0 with its own 3 to 7 fF of wiring and switch junctions when its bit is off. A bit's weight is then its capacitor less that overhead, and resizing the capacitors also moved the trim wires, so their coupling changed with each try. The trim capacitors now sit on fixed sites, so that a new size leaves every wire where it was, and the weights were measured at two sizes to find each plate's overhead. The termination is 11.2 um, and the trim capacitors are 1.41 um, two of 1.4 um and four of 1.29 um. The eight codes span -0.89 to +0.91 LSB at tt in steps of 0.11 to 0.35 LSB, and the best code is within 0.13 LSB at every corner (core configuration, extracted). Plate-to-plate coupling still makes two bits together weigh about 0.15 LSB less than their sum, so the steps are not uniform.
 - **Shields between the trim plates on the array bus made the trim worse.** They cut the plate-to-plate coupling but added 2 to 3 fF to ground on each plate, which subtracts from the weight of an off bit, and bit 1 dropped to a quarter of bit 0's weight. They were kept, and the capacitors were sized with them.
 
+## Rule measurements
+
+- **The kit's deck does not flag a gap between two lines that are both wide.** It checks each metal against its own wide part, and the coincident edges shield each other, so two wide Metal1 lines 0.21 um apart passed. The kit's wording asks for the space whenever at least one line is wide, so `layout/rules.py` checks the metal's space on its own and keeps each gap that a wide line faces over the run. The case `m1_e_two_wide_facing` guards it.
+- **The kit's deck reaches up to about 21.6 um on a diagonal for LU.b.** It sizes the ties by a stepped octagon, and an N+ area passes if any part of it comes within that. The kit's wording asks that every portion of the N+ area lie within 20 um, so the script builds the reach from each tie's edges and a 512-sided disc at each vertex, which reaches at most 2 nm too far. The cases with a tie at 21 um and on a 15 um diagonal guard it.
+- **The first LU.b cases sat on the limit.** A 1 um N+ square with its near edge 19 um from the tie has its far edge at 20 um. The cases now set the distance of the far edge (19, 20 and 21 um, and 19.80 and 21.21 um on a diagonal).
+- **The reach of a tie with many corners took 48 s as a Minkowski sum.** Edge strips and vertex discs give the same area in 4 s.
+
 ## OTA
 
 - **Unity feedback had a second stable state with inputs and outputs at VDD.** The input pair cut off, the first stage fell to ground and the drivers turned off, and both `.op` and the transient locked into it. Two PMOS devices from the tail into the first-stage nodes, gated by the bias line, stay off in normal operation and carry the tail current once the tail rises to VDD.
