@@ -30,25 +30,31 @@ meas tran iddfinal avg i(vsup) from=55u to=60u > /dev/null
 let iearlier = -1
 meas tran iearlier avg i(vmeas) from=50u to=55u > /dev/null
 let drift = abs(ifinal - iearlier)
-if t90 le 0 or ifinal le 0.1u or iddfinal ge 0
-  echo "error: fast ramp: the bias current never started (final $&ifinal A)"
+if t90 le 0
+  echo "error: fast ramp: the supply never reached 90 % of its final value"
   let fails = fails + 1
 else
-  if drift gt 0.01 * ifinal
-    echo "error: fast ramp: the run ends before the current settles (drift $&drift A)"
-    let fails = fails + 1
-  else
-    let outside = abs(i(vmeas) - ifinal) gt 0.05 * ifinal
-    let tlast = vecmax(time * outside)
-    let settle = tlast - t90
-    if settle lt 0
-      let settle = 0
-    end
-    let time_us = settle * 1e6
-    let iota_ua = ifinal * 1e6
-    let idd_ua = -iddfinal * 1e6
-    echo "info: fast ramp iota_ua $&iota_ua idd_ua $&idd_ua"
+  if ifinal le 0.1u or iddfinal ge 0
+    let time_us = (60u - t90) * 1e6
+    echo "info: fast ramp: the bias current never started (final $&ifinal A), so time_us is the whole run after the ramp"
     print time_us
+  else
+    if drift gt 0.01 * ifinal
+      echo "error: fast ramp: the run ends before the current settles (drift $&drift A)"
+      let fails = fails + 1
+    else
+      let outside = abs(i(vmeas) - ifinal) gt 0.05 * ifinal
+      let tlast = vecmax(time * outside)
+      let settle = tlast - t90
+      if settle lt 0
+        let settle = 0
+      end
+      let time_us = settle * 1e6
+      let iota_ua = ifinal * 1e6
+      let idd_ua = -iddfinal * 1e6
+      echo "info: fast ramp iota_ua $&iota_ua idd_ua $&idd_ua"
+      print time_us
+    end
   end
 end
 
@@ -66,25 +72,31 @@ meas tran iddfinal avg i(vsup) from=1.05m to=1.06m > /dev/null
 let iearlier = -1
 meas tran iearlier avg i(vmeas) from=1.04m to=1.05m > /dev/null
 let drift = abs(ifinal - iearlier)
-if t90 le 0 or ifinal le 0.1u or iddfinal ge 0
-  echo "error: slow ramp: the bias current never started (final $&ifinal A)"
+if t90 le 0
+  echo "error: slow ramp: the supply never reached 90 % of its final value"
   let fails = fails + 1
 else
-  if drift gt 0.01 * ifinal
-    echo "error: slow ramp: the run ends before the current settles (drift $&drift A)"
-    let fails = fails + 1
-  else
-    let outside = abs(i(vmeas) - ifinal) gt 0.05 * ifinal
-    let tlast = vecmax(time * outside)
-    let settle = tlast - t90
-    if settle lt 0
-      let settle = 0
-    end
-    let time_us = settle * 1e6
-    let iota_ua = ifinal * 1e6
-    let idd_ua = -iddfinal * 1e6
-    echo "info: slow ramp iota_ua $&iota_ua idd_ua $&idd_ua"
+  if ifinal le 0.1u or iddfinal ge 0
+    let time_us = (1.06m - t90) * 1e6
+    echo "info: slow ramp: the bias current never started (final $&ifinal A), so time_us is the whole run after the ramp"
     print time_us
+  else
+    if drift gt 0.01 * ifinal
+      echo "error: slow ramp: the run ends before the current settles (drift $&drift A)"
+      let fails = fails + 1
+    else
+      let outside = abs(i(vmeas) - ifinal) gt 0.05 * ifinal
+      let tlast = vecmax(time * outside)
+      let settle = tlast - t90
+      if settle lt 0
+        let settle = 0
+      end
+      let time_us = settle * 1e6
+      let iota_ua = ifinal * 1e6
+      let idd_ua = -iddfinal * 1e6
+      echo "info: slow ramp iota_ua $&iota_ua idd_ua $&idd_ua"
+      print time_us
+    end
   end
 end
 

@@ -49,6 +49,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The first bias gave 0.92 uA at tt.** iota sits 1.7 V above the mirror's diode, and channel-length modulation made the ratio 5.3 instead of 5. The resistor was trimmed in simulation at the real iota voltage.
 - **The divider of vcm came out at 494 kOhm.** The hand estimate of the rppd contact heads was off, and the segment length was set from simulation to 122.8 um for 500 kOhm.
 - **The bias started at tt and fast_hot even with its start-up branch removed.** Leakage alone starts it there, so only slow_cold shows the start-up branch at work, and the bench at slow_cold fails without it.
+- **A bias that never started gave bias_startup no figure at all.** The bench stopped with an error, which a planted fault counts as a crash rather than a miss. It now prints the whole run after the supply ramp as a lower bound (59 us for the fast ramp and 160 us for the slow one at slow_cold), which fails the row.
 
 ## Benches
 
