@@ -1,11 +1,23 @@
-tracyc one conversion from reset
+tracyc one conversion, from reset or after a mode change
 
 .include ../cells/tracyc.spice
 
+* modes; the judged conversion is the first from reset unless one is set
+* first_mv within +/-1600 mV: a whole conversion of first_mv from reset, then the judged one of vin_mv
+* cut_us above 0: RST_N falls at cut_us for three cycles, and the judged conversion starts at its release
+* shift_us is how much later the judged conversion runs than the first from the release at 2.2 us
+.param sag=0 first_mv=1e6 cut_us=0
+.param pair = {abs(first_mv) <= 1600}
+.param cut = {cut_us > 0}
+.param release_us = {cut ? cut_us + 3 : 2.2}
+.param shift_us = {pair ? 100 : release_us - 2.2}
+.csparam pair = {pair}
+.csparam cut = {cut}
+.csparam shift_us = {shift_us}
+
 * supplies and references; with sag=1 VDD falls from 3.6 V to 3.0 V in 3 us once phase 2 has stored
-* the OTA offset and starts its transfer (cycle 47 begins at 49 us), whatever the corner's vdd
-.param sag=0
-vsupply vdd_s 0 pwl(0 {sag ? 3.6 : vdd} 49.5u {sag ? 3.6 : vdd} 52.5u {sag ? 3.0 : vdd})
+* the OTA offset and starts its transfer (cycle 47 begins at 49 us, plus the shift), whatever the corner's vdd
+vsupply vdd_s 0 pwl(0 {sag ? 3.6 : vdd} {49.5u + shift_us*1u} {sag ? 3.6 : vdd} {52.5u + shift_us*1u} {sag ? 3.0 : vdd})
 rsupply vdd_s vdd 1
 vdigital vddd 0 {vddd}
 vrefp_source vrefp_s 0 {2.4 + 0}
@@ -14,16 +26,23 @@ rrefp vrefp_s vrefp 20
 rrefn vrefn_s vrefn 20
 
 * differential input about 1.6 V through the source impedance of a divider tap
-vinp_source vinp_s 0 {1.6 + vin_mv/2000}
-vinn_source vinn_s 0 {1.6 - vin_mv/2000}
+* with first_mv set, the source steps to vin_mv at 100.2 us, in the first margin cycle (cycle 98 begins at 100 us),
+* after the last strobe and before the second conversion's sample; times past the end of a run never act
+.param first = {pair ? first_mv : vin_mv}
+.param change = {pair ? 100.2u : 1}
+vinp_source vinp_s 0 pwl(0 {1.6 + first/2000} {change} {1.6 + first/2000} {change + 5n} {1.6 + vin_mv/2000})
+vinn_source vinn_s 0 pwl(0 {1.6 - first/2000} {change} {1.6 - first/2000} {change + 5n} {1.6 - vin_mv/2000})
 rinp vinp_s vinp 10k
 rinn vinn_s vinn 10k
 vinput_mv input_mv 0 {vin_mv}
 
 * 1 MHz clock with 5 ns edges, reset released after two cycles
+* a cut is meant to fall, like each release, 0.2 us after a rising clock edge
 vclock clk_s 0 pulse(0 {vddd} 0 5n 5n 495n 1u)
 rclock clk_s clk 100
-vreset rst_s 0 pwl(0 0 2.2u 0 2.205u {vddd})
+.param cut_start = {cut ? cut_us*1u : 1}
+.param cut_end = {cut ? release_us*1u : 1.1}
+vreset rst_s 0 pwl(0 0 2.2u 0 2.205u {vddd} {cut_start} {vddd} {cut_start + 5n} 0 {cut_end} 0 {cut_end + 5n} {vddd})
 rreset rst_s rst_n 100
 
 * mid trim code until the trim procedure exists
@@ -44,41 +63,87 @@ xdut vdd 0 vddd vrefp vrefn vinp vinn clk rst_n trim2 trim1 trim0
 .control
 save dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid input_mv vdd vddd
 + i(vsupply) i(vdigital) xdut.xanalog.outp xdut.xanalog.outn
-tran 10n 103u uic
+set usable = 1
+if pair & cut
+  set usable = 0
+  echo "error: first_mv and cut_us set together"
+end
 
-* the conversion that starts on the first clock after reset ends at 100 us
-meas tran valid_at when v(valid)=0.5*v(vddd) rise=1
+* every time below is that of the first conversion from reset plus the shift
+let t_stop = 103u + shift_us*1u
+tran 10n $&t_stop uic
+
+* DOUT of the judged conversion updates when its cycle 98 begins
+let t_start = shift_us*1u
+let t_code = 101u + t_start
+let t_search = 50u + t_start
+meas tran valid_at when v(valid)=0.5*v(vddd) rise=1 td=$&t_search
 let half = 0.5*v(vddd)
-let code = 256*(v(dout8) gt half) + 128*(v(dout7) gt half) + 64*(v(dout6) gt half) + 32*(v(dout5) gt half) + 16*(v(dout4) gt half) + 8*(v(dout3) gt half) + 4*(v(dout2) gt half) + 2*(v(dout1) gt half) + (v(dout0) gt half)
-meas tran code find code at=101u
-meas tran vin find v(input_mv) at=101u
+let dout_code = 256*(v(dout8) gt half) + 128*(v(dout7) gt half) + 64*(v(dout6) gt half) + 32*(v(dout5) gt half) + 16*(v(dout4) gt half) + 8*(v(dout3) gt half) + 4*(v(dout2) gt half) + 2*(v(dout1) gt half) + (v(dout0) gt half)
+meas tran code find dout_code at=$&t_code
+meas tran vin find v(input_mv) at=$&t_code
 let ideal = floor(vin/6.25) + 256
 let error = abs(code - ideal)
-echo "error_lsb = $&error"
-echo "info: ideal code $&ideal, valid at $&valid_at s"
+
+* one valid pulse for each whole conversion; a cut conversion has none
+let valid_late = valid_at - t_start - 100u
+let above = v(valid) gt half
+let rises = above[1,length(above)-1] gt above[0,length(above)-2]
+let valid_count = length(rises)*mean(rises)
+echo "info: ideal code $&ideal, valid at $&valid_at s, $&valid_count valid pulses in the run"
+if abs(valid_late) > 50n
+  set usable = 0
+  echo "error: the judged conversion's valid came $&valid_late s after cycle 98"
+end
+if abs(valid_count - 1 - pair) > 0.5
+  set usable = 0
+  echo "error: $&valid_count valid pulses where the mode has one a conversion"
+end
+if pair
+  let first_read = 101u
+  meas tran first_code find dout_code at=$&first_read
+  echo "info: first conversion code $&first_code"
+end
+if $usable = 1
+  echo "error_lsb = $&error"
+end
 
 * average power over the hundred cycles of the conversion
-meas tran supply_current avg i(vsupply) from=3u to=103u
-meas tran supply avg v(vdd) from=3u to=103u
-meas tran digital_current avg i(vdigital) from=3u to=103u
+let t_power = 3u + t_start
+meas tran supply_current avg i(vsupply) from=$&t_power to=$&t_stop
+meas tran supply avg v(vdd) from=$&t_power to=$&t_stop
+meas tran digital_current avg i(vdigital) from=$&t_power to=$&t_stop
 let power = -supply_current*supply*1e6
 let digital_power = -digital_current*v(vddd)[0]*1e6
-echo "power_uw = $&power"
+if $usable = 1
+  echo "power_uw = $&power"
+end
 echo "info: vddd power $&digital_power uW"
 
 * differential output just before each strobe and at the end of each residue sample, a check of
 * settling; during a strobe the comparator kicks the outputs by about 14 mV
 let out = xdut.xanalog.outp - xdut.xanalog.outn
-meas tran phase1_bit2 find out at=31.95u
-meas tran phase1_bit1 find out at=35.95u
-meas tran phase1_bit0 find out at=39.95u
-meas tran residue_1 find out at=45.45u
-meas tran phase2_bit2 find out at=60.95u
-meas tran phase2_bit1 find out at=65.95u
-meas tran phase2_bit0 find out at=70.95u
-meas tran residue_2 find out at=76.45u
-meas tran phase3_bit2 find out at=90.95u
-meas tran phase3_bit1 find out at=94.95u
-meas tran phase3_bit0 find out at=98.95u
+let t_read = 31.95u + t_start
+meas tran phase1_bit2 find out at=$&t_read
+let t_read = 35.95u + t_start
+meas tran phase1_bit1 find out at=$&t_read
+let t_read = 39.95u + t_start
+meas tran phase1_bit0 find out at=$&t_read
+let t_read = 45.45u + t_start
+meas tran residue_1 find out at=$&t_read
+let t_read = 60.95u + t_start
+meas tran phase2_bit2 find out at=$&t_read
+let t_read = 65.95u + t_start
+meas tran phase2_bit1 find out at=$&t_read
+let t_read = 70.95u + t_start
+meas tran phase2_bit0 find out at=$&t_read
+let t_read = 76.45u + t_start
+meas tran residue_2 find out at=$&t_read
+let t_read = 90.95u + t_start
+meas tran phase3_bit2 find out at=$&t_read
+let t_read = 94.95u + t_start
+meas tran phase3_bit1 find out at=$&t_read
+let t_read = 98.95u + t_start
+meas tran phase3_bit0 find out at=$&t_read
 .endc
 .end

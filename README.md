@@ -46,6 +46,8 @@ bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every sw
 
 A conversion runs continuously from the release of RST_N. Each phase searches a ladder code D from 0 to 7 so that the residue u - (D - 4) x 0.4 V lies in [0, 0.4 V). The controller assembles DOUT = 64 D1 + 8 (7 - D2) + D3 and updates DOUT with a one-cycle VALID at cycle 98. The schedule is that of the architecture plan (Conversion): a 22-cycle sample, 5 cycles of transfer and 12 of search in phase 1, and a residue sample, reset, transfer and search in phases 2 and 3. A switch closes on a rising clock edge and opens on a falling edge, so node-A switches open half a cycle before the plate switches move and the two switches of one plate never overlap.
 
+RST_N may fall at any time. The controller returns at once to the first cycle of the sample with DOUT at 0 and VALID low, and the conversion that starts from the release is whole. A change of the input needs no reset, because the next sample takes the new input through the source impedance.
+
 TRIM switches three capacitors of about 1 : 2 : 4 onto n0 beside the termination, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the ladder levels in ideal steps, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. On the extracted core without mismatch (`signoff run signoff/core.toml`) it gives:
 
 | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |

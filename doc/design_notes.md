@@ -35,6 +35,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **Unity feedback had a second stable state with inputs and outputs at VDD.** The input pair cut off, the first stage fell to ground and the drivers turned off, and both `.op` and the transient locked into it. Two PMOS devices from the tail into the first-stage nodes, gated by the bias line, stay off in normal operation and carry the tail current once the tail rises to VDD.
 - **One switched-capacitor CMFB loop could not act on the first stage.** Through the inverting second stage the output common mode had the wrong sign there. The OTA has two loops: the output common mode sets the second-stage PMOS sources and the first-stage common mode sets the tail, with a shared second-stage sink that decouples them.
 - **The AC benches found no operating point for the CMFB.** Its control nodes touch only capacitors and switches. Fixed anchors pushed the operating point to a rail through the open-loop common-mode gain, and the default junction gmin of 1 pS swamped 1 TOhm anchors. The benches settle the CMFB in a transient, hold each control node through 100 GOhm at its settled value less the capacitor offset, correct that offset in up to four steps, and run with `gmin=1e-15`.
+- **The OTA's offset sigma is 0.421 mV against the plan's 0.35 mV (ota_offset, 30 samples, tt, schematic).** The input pair was sized on the kit's threshold term alone, which gives 0.35 mV for 330 um2. The kit also draws the current factor and a 3 nm spread of length and width that does not shrink with area, and the first-stage loads add about 0.18 mV. Three changes were tried on copies of the OTA at tt. Loads and load diode of 5u/80u gave 0.410 mV at 70.6 degrees of margin, and wider loads did not help, because their gm/ID rose as their threshold spread fell. A 250u pair with the longer loads gave 0.345 mV at 64.1 degrees, and a 330u pair 0.309 mV at 58.7 degrees. The larger pair also doubles the gate capacitance on node A, already 0.54 pF a device against the plan's 0.4 pF, so it waits for a re-tuned compensation, and the row stands in the pending list.
 
 ## Comparator
 
@@ -53,4 +54,6 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
 ## Benches
 
+- **The first mode-change runs of the convert bench were void.** `sum` is not a vector function in ngspice 45, so the bench counts VALID pulses as length times mean. `meas tran code find code` replaced the vector `code` with its scalar result, so a later find on it failed with "out of interval", and the DOUT vector is now `dout_code`.
+- **The run of two conversions took the first conversion's VALID for the judged one.** The first VALID comes at 100.0 us, just after the 100 us shift where the search began. The search now starts 50 us into the judged conversion.
 - **The convert bench showed 0.8 % of excess gain in the phase 2 and phase 3 transfers.** It read the output 0.4 us into each strobe cycle, when the comparator's kick-back had moved the outputs by about 14 mV, mostly after the decision. The waveform 3 us before the strobe matched 1.6 V - 8 r within 0.5 mV. The bench now reads the output 50 ns before each strobe.
