@@ -78,6 +78,9 @@ rhold_tail xdut.tail_gate tail_held 1e11
 .options method=gear reltol=1e-4
 * the default junction gmin of 1 pS would outweigh the 100 GOhm anchors
 .options gmin=1e-15
+* a millivolt on the cmfb sense capacitors is about 40 aC, far below the default charge tolerance of 10 fC,
+* so without this their held offsets wander by a millivolt from period to period and the settling test fails
+.options chgtol=1e-18
 
 .control
 set num_threads=1

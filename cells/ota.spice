@@ -38,12 +38,12 @@ xsource_p outp load_gate vdd vdd sg13_hv_pmos w=15u l=0.45u as={15u*0.34u} ad={1
 xsource_n outn load_gate vdd vdd sg13_hv_pmos w=15u l=0.45u as={15u*0.34u} ad={15u*0.34u} ps={2*(15u+0.34u)} pd={2*(15u+0.34u)}
 
 * miller compensation
-xzero_p first_p zero_p vss rppd w=0.5u l=130u
-* 67 kOhm puts the zero in the left half plane near the output pole
-xzero_n first_n zero_n vss rppd w=0.5u l=130u
-xmiller_p zero_p outp cap_cmim w=20.5u l=20.5u
-* 0.64 pF sets the crossing near 3 MHz with 12 uS of input pair
-xmiller_n zero_n outn cap_cmim w=20.5u l=20.5u
+xzero_p first_p zero_p vss rppd w=0.5u l=150u
+* 77 kOhm puts the zero in the left half plane below the output pole
+xzero_n first_n zero_n vss rppd w=0.5u l=150u
+xmiller_p zero_p outp cap_cmim w=22u l=22u
+* 0.73 pF sets the crossing near 3.7 MHz at tt and keeps 68 deg at ss, -40 C with bcs passives
+xmiller_n zero_n outn cap_cmim w=22u l=22u
 
 * output common-mode feedback
 xsense_out_p load_gate outp cap_cmim w=9u l=9u
