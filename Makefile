@@ -41,6 +41,11 @@ VIN_MV ?= 3.125
 convert: rtl
 	signoff sim signoff/tracyc.toml convert --corner tt --at vin_mv=$(VIN_MV)
 
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: rtl gds
+	$(PYTHON) tools/crossings.py run --out build/crossings
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of tracyc was reviewed before design work began, and the plan was fixed as listed
-below. A second reading of the fixed plan raised four further cases, which follow the first
-table. Each row names the run or test in this project that covers it. Rows whose covering
-run belongs to a part that is not built yet say so, and that part stands in the pending list.
+below. A second reading of the fixed plan raised four further cases, and a review of the first
+cut on transistors raised six more, which follow the first table. Each row names the run or
+test in this project that covers it. Rows whose covering run belongs to a part that is not
+built yet say so, and that part stands in the pending list.
 
 Findings on the plan
 --------------------
@@ -24,19 +25,20 @@ Findings on the plan
        MSB by about 0.17 LSB per fF, and the termination trim cannot undo it.
      - S2 has its bottom plate on node A and S1 on n0, so n1 carries top plates only, at most
        0.5 fF in all. The schematic core carries the estimated loads as ``cparasitic``.
-     - The core schematic (``cells/core.spice``) and the ladder bench, which prints the bit
-       weights and the width error of code 255 for each trim code. The dnl row on the
-       extracted core and the extracted n1 load belong to the core layout and the model,
-       which are not built yet.
+     - The drawn core, whose extraction every bench simulates, and the ladder bench in
+       ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 15.4 fF on n1, 4.8 fF
+       of it to the substrate, and S2 and the termination are sized from it. The dnl row
+       belongs to the model, which is not built yet.
    * - 2
      - high
      - With 10 um units and 0.8 mV of decision offset, a fifth of the 20-sample seeds exceed
        the 0.6 LSB DNL limit.
      - Units of 12.5 um (234 fF), a decision offset sigma of at most 0.6 mV, and a trim per
        part with a range of at least +/-0.9 LSB in steps of at most 0.25 LSB.
-     - The comparator bench over 30 samples (comparator_offset_sigma), and the ladder bench
-       for the trim steps and range. The dnl row and an OTA offset bench with samples belong
-       to the model, not built yet.
+     - The comparator bench over 30 samples (comparator_offset_sigma), the OTA offset bench
+       over 30 samples (ota_offset_sigma, pending at 0.421 mV), and the ladder bench on the
+       extracted core for the trim's range and its spread under mismatch (trim_reach,
+       ladder_mismatch_sigma). The dnl row belongs to the model, not built yet.
    * - 3
      - high
      - Wired like the ladder, the half-scale step on Cs1 converts +3.125 mV to 312, and
@@ -68,14 +70,14 @@ Findings on the plan
      - Measured against the ideal 8 r, the OTA's finite gain alone fails residue_settling.
      - The figure is the output 8 us after the transfer starts less the same run's output
        40 us after it.
-     - The settle bench, on the schematic core until the core is drawn.
+     - The settle bench on the extracted core (residue_settling).
    * - 8
      - medium
      - The ladder nodes n0 and n1 touch only capacitors, so the operating point is singular.
      - Minimum switches tie n0 and n1 to VCM at every ladder reset.
      - The convert bench at each corner, which starts from zero charge in reset, so that the
-       ladder nodes take their charge only from the reset switches. A reset-mid-conversion
-       run is not built yet.
+       ladder nodes take their charge only from the reset switches, and the conversion after a
+       reset in the phase 2 search (dc_error_after_reset).
    * - 9
      - medium
      - A budget of 40 CI minutes with a start-up in every conversion and no trim time.
@@ -115,8 +117,9 @@ Cases from the second reading
        budget, and leaves codes 127 and 383 0.47 LSB narrow after trim.
      - S2 is made larger than 2 Cu by the extracted load on n1, and the n1 units and their
        reset switch are placed together.
-     - The core layout, not built yet; the rule stands in the core's description in the
-       README.
+     - The drawn core: the n1 units and their reset switch sit in the centre cross, S2 is
+       sized from the extraction, and trim_reach holds the best trim code to 0.2 LSB at every
+       corner (``signoff run signoff/core.toml``).
    * - 4
      - medium
      - No run lets VDD sag during a conversion, so a slow recovery of bias, CMFB or offset
@@ -124,3 +127,58 @@ Cases from the second reading
      - A conversion on transistors in which VDD falls from 3.6 V to 3.0 V during the phase 2
        transfer and search, held to the dc_error limit.
      - The convert_sag bench and the project's row dc_error_supply_sag.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - high
+     - The ladder bench and the converter disagreed by about 0.5 LSB on the width of code
+       255, and the termination had been sized to the converter without a cause.
+     - The cause was the bench's charge integration across nanosecond switch edges. The bench
+       now reads the charges from node A's voltage, resets at mid scale, weighs Cf, the Cs1
+       step and Cs1 + Cs7, and gives the width as the converter defines it.
+     - The ladder bench in ``signoff run signoff/core.toml`` (trim_reach,
+       ladder_mismatch_sigma); the comparison with the converter's strobe voltages is in the
+       design notes.
+   * - 11
+     - medium
+     - At ff, 105 C and 3.0 V the ota_open_loop bench printed no figure, because the CMFB's
+       tail-gate offset still moved 0.9 mV in 4 us at 60 us.
+     - The CMFB had settled, and the bench's integration let the charge on its sense
+       capacitors drift; both OTA benches set ``chgtol`` below the charge of a millivolt there.
+     - ``make crossings`` (``doc/crossings.md``), and the rows ota_dc_gain_range_ends and
+       ota_phase_margin_range_ends at the ends of the temperature and supply ranges.
+   * - 12
+     - medium
+     - Every conversion in CI is the first after reset.
+     - Two project rows at tt: a conversion after one of the negative full scale, and a
+       conversion after a reset of three cycles in the phase 2 search.
+     - dc_error_after_full_scale and dc_error_after_reset (convert_pair and convert_cut).
+   * - 13
+     - medium
+     - RST_N is released asynchronously into registers on both clock edges.
+     - A reset synchroniser with asynchronous assertion and synchronous release.
+     - Not built yet; the logic bench and its reset test stand in the pending list.
+   * - 14
+     - medium
+     - The comparator's offset sigma is 0.65 mV against the plan's 0.5 mV, the OTA's offset
+       was not measured, and the trim steps missed the plan's 0.25 LSB.
+     - The OTA's offset over 30 samples, a row on the drawn core's best trim, and the dnl row
+       on the model to decide whether the comparator must grow.
+     - ota_offset_sigma (0.421 mV against 0.35 mV, pending), trim_reach and
+       ladder_mismatch_sigma; the dnl row is not built yet.
+   * - 15
+     - low
+     - The ladder and level_up benches ran in no row.
+     - The ladder bench feeds the core's rows, and the level shifter runs at the crossings.
+     - ``signoff run signoff/core.toml``, and ``make crossings``.

@@ -103,7 +103,7 @@ Figures come from the schematic (every block on transistors, estimated loads on 
 | logic_failures, logic_reset_unknowns | | not measured, the logic bench is not built | | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not measured, the flow is not built | | | |
 
-The run leaves the whole table in `build/signoff/tracyc/spec/table.md`. One conversion on transistors takes 5.9 CPU minutes at tt (ngspice 45, one thread, gear method), and the whole CI job took 15.5 minutes of wall time on 8 cores.
+Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`. One conversion on transistors takes 5.9 CPU minutes at tt (ngspice 45, one thread, gear method), and the whole CI job took 15.5 minutes of wall time on 8 cores.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

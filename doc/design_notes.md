@@ -36,6 +36,8 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **One switched-capacitor CMFB loop could not act on the first stage.** Through the inverting second stage the output common mode had the wrong sign there. The OTA has two loops: the output common mode sets the second-stage PMOS sources and the first-stage common mode sets the tail, with a shared second-stage sink that decouples them.
 - **The AC benches found no operating point for the CMFB.** Its control nodes touch only capacitors and switches. Fixed anchors pushed the operating point to a rail through the open-loop common-mode gain, and the default junction gmin of 1 pS swamped 1 TOhm anchors. The benches settle the CMFB in a transient, hold each control node through 100 GOhm at its settled value less the capacitor offset, correct that offset in up to four steps, and run with `gmin=1e-15`.
 - **The OTA's offset sigma is 0.421 mV against the plan's 0.35 mV (ota_offset, 30 samples, tt, schematic).** The input pair was sized on the kit's threshold term alone, which gives 0.35 mV for 330 um2. The kit also draws the current factor and a 3 nm spread of length and width that does not shrink with area, and the first-stage loads add about 0.18 mV. Three changes were tried on copies of the OTA at tt. Loads and load diode of 5u/80u gave 0.410 mV at 70.6 degrees of margin, and wider loads did not help, because their gm/ID rose as their threshold spread fell. A 250u pair with the longer loads gave 0.345 mV at 64.1 degrees, and a 330u pair 0.309 mV at 58.7 degrees. The larger pair also doubles the gate capacitance on node A, already 0.54 pF a device against the plan's 0.4 pF, so it waits for a re-tuned compensation, and the row stands in the pending list.
+- **The phase margin was 59.97 deg with ss transistors, bcs passives, -40 C and 3.0 V (make crossings).** The input pair works in weak inversion, so its gm rises in the cold, and the bcs passives make the Miller capacitors and nulling resistors 10 % smaller, which took the crossing to 4.05 MHz while the zero moved up. The nulling resistors went from 130 um to 150 um of rppd (67 to 77 kOhm) and the Miller capacitors from 20.5 um to 22 um square (0.64 to 0.73 pF). The worst margin over the three corners, the seven crossings and four more cold corners with bcs passives is now 68.0 deg. The settling at slow_cold grew from 0.023 mV to 0.077 mV against the 1 mV row, and the slowest unity-feedback crossing is 2.36 MHz at ss, 105 C and 3.0 V, as it was below the plan's 2.5 MHz before.
+- **The CMFB settling test of ota_open_loop and ota_loop failed at some crossings (ff, 105 C, 3.0 V with bcs or wcs passives; ss, 105 C, 3.0 V).** A 400 us run showed the CMFB settled within 20 us, after which the averages over one clock period wandered in a 2.6 mV band with no trend. A millivolt on the sense capacitors is about 40 aC, far below ngspice's default charge tolerance of 10 fC, so the integration let their charge drift. Both benches set `chgtol=1e-18`, and the band shrank to 30 uV. The bench was at fault, not the CMFB, and the rows ota_dc_gain_range_ends and ota_phase_margin_range_ends keep the ends of the temperature and supply ranges at the slow and fast corners.
 
 ## Comparator
 
@@ -54,6 +56,8 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
 ## Benches
 
+- **The conversion at ff, 105 C, 3.6 V with wcs passives stopped with "timestep too small" at 33.01 us (make crossings).** The gear integration stalled on the bit_high1 control line as the controller drove it, with two versions of the core. The trapezoidal method passed that point, and the bench converts since its time step may grow to 50 ns. The cause is not traced, and the case stands in the pending list.
+- **The first crossings run mixed two drawn cores.** The core was redrawn while the crossings ran. `tools/crossings.py` now copies the layout before the first run and records its SHA-256.
 - **The first mode-change runs of the convert bench were void.** `sum` is not a vector function in ngspice 45, so the bench counts VALID pulses as length times mean. `meas tran code find code` replaced the vector `code` with its scalar result, so a later find on it failed with "out of interval", and the DOUT vector is now `dout_code`.
 - **The run of two conversions took the first conversion's VALID for the judged one.** The first VALID comes at 100.0 us, just after the 100 us shift where the search began. The search now starts 50 us into the judged conversion.
 - **The convert bench showed 0.8 % of excess gain in the phase 2 and phase 3 transfers.** It read the output 0.4 us into each strobe cycle, when the comparator's kick-back had moved the outputs by about 14 mV, mostly after the decision. The waveform 3 us before the strobe matched 1.6 V - 8 r within 0.5 mV. The bench now reads the output 50 ns before each strobe.
