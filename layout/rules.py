@@ -1,6 +1,3 @@
-#!/usr/bin/env python3
-"""Measure LU.b and the wide-line spacing rules of IHP SG13G2 on a GDS."""
-
 import argparse
 import math
 import sys

@@ -1,5 +1,3 @@
-"""Draw the small layouts of the layout rule tests into a given folder."""
-
 import argparse
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Run each block's shortest bench at the crossings of the specification's ranges, outside CI."""
-
 import argparse
 import csv
 import hashlib
