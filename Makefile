@@ -10,9 +10,9 @@ all: deps gmid rtl gds
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-build/rtl/tracyc_cosim.vvp: rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv
+build/rtl/tracyc_cosim.vvp: rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv
+	iverilog -g2012 -o $@ rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv
 
 rtl: build/rtl/tracyc_cosim.vvp
 

@@ -1,5 +1,9 @@
 comparator offset, input capacitance and decision time
 .param vd=0 vpre=0 vstep=0
+
+* offset_only=1 searches after the low prior alone and stops there, for the model's block figures
+.param offset_only=0
+.csparam offset_only={offset_only}
 .options method=gear reltol=1e-4 trtol=1
 
 * supplies
@@ -47,7 +51,8 @@ let prior = vector(2)
 let prior[0] = -0.1
 let prior[1] = 0.1
 let side = 0
-repeat 2
+let priors = 2 - offset_only
+repeat $&priors
   setplot const
   let pv = prior[side]
   let lo = lo_limit
@@ -147,7 +152,7 @@ repeat 2
 end
 
 * both histories must agree within the resolution
-if failed = 0
+if (failed = 0) & (offset_only = 0)
   let hysteresis = found[1] - found[0]
   let hysteresis_mv = hysteresis * 1000
   echo "info: thresholds after the two priors differ by $&hysteresis_mv mV"
@@ -158,7 +163,7 @@ if failed = 0
 end
 
 * decision time at 0.3 mV overdrive both ways, with charge per strobe
-if failed = 0
+if (failed = 0) & (offset_only = 0)
   let offset = (found[0] + found[1]) / 2
   let delays = vector(2)
   let run = 0
@@ -245,7 +250,7 @@ end
 * input capacitance of inp in reset and in the decided state
 * charge drawn for a 10 mV lift, less that of the same run without it;
 * cp is taken out so that the source current is the pin current alone
-if failed = 0
+if (failed = 0) & (offset_only = 0)
   let charge = vector(4)
   let lift = vector(2)
   let lift[0] = 10m
@@ -283,7 +288,7 @@ if failed = 0
     let run = run + 1
   end
 end
-if failed = 0
+if (failed = 0) & (offset_only = 0)
   let c_reset = (charge[2] - charge[0]) / 10m
   let c_decided = (charge[3] - charge[1]) / 10m
   let c_reset_ff = c_reset * 1e15
@@ -295,6 +300,11 @@ if failed = 0
   end
 end
 
+if (failed = 0) & (offset_only = 1)
+  let offset_mv = found[0] * 1000
+  echo "offset_mv = $&offset_mv"
+  quit 0
+end
 if failed = 0
   let offset_mv = offset * 1000
   let cin_ff = c_reset_ff

@@ -169,13 +169,26 @@ echo "info: dominant_pole_hz $&corner unity_gain_hz $&unity"
 if low_db > 0 & corner > 0.1 & unity > corner
   set found = 1
   set gain_text = "$&low_db"
+  set unity_text = "$&unity"
 else
   echo "error: gain at 0.1 Hz not measured"
 end
 
+* Output noise in unity feedback, which sampling stores on Cs1. It is an estimate with the cmfb held in
+* its cm1 phase, since ngspice has no periodic noise analysis; the 10 kOhm feedback resistors add 13 nV/rtHz.
+alter rfeedback_p = 10k
+alter rfeedback_n = 10k
+alter ccouple_p = 1e-18
+alter ccouple_n = 1e-18
+noise v(outp, outn) vstimulus_p dec 20 10 1g
+let unity_noise_uv = onoise_total*1e6
+set noise_text = "$&unity_noise_uv"
+
 * figure
 if $settled = 1 & $found = 1
   echo "gain_db = $gain_text"
+  echo "unity_gain_hz = $unity_text"
+  echo "unity_noise_uv = $noise_text"
 else
   echo "error: no figure printed"
 end

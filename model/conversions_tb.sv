@@ -1,0 +1,71 @@
+`timescale 1ns / 1ps
+
+// Converts each input of +inputs=FILE (mV, one a line) in turn and writes "input_mv code" lines to
+// +codes=FILE. The input changes when VALID rises, in the margin cycles before the next sample.
+module conversions_tb;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic cmp;
+  logic [2:0] trim;
+  real vin_v = 0.0;
+
+  logic unity, cf_to_out, cf_to_vcm, cs1_to_a, cs1_to_vcm, cs7_to_a, cs7_to_vcm;
+  logic cs1_to_in, cs1_left_vcm, cs1_to_ref, cs_to_residue, cs7_left_vcm, ladder_reset;
+  logic [2:0] bit_high, bit_low;
+  logic strobe, cmfb_1, cmfb_2;
+  logic [8:0] dout;
+  logic valid;
+
+  tracyc_digital digital (.*);
+
+  tracyc_model analog (.*);
+
+  always #500 clk = ~clk;
+
+  real inputs_mv[$];
+  integer codes_file;
+
+  initial begin
+    string inputs_path;
+    string codes_path;
+    integer file;
+    integer found;
+    integer trim_code;
+    real value;
+
+    if (!$value$plusargs("inputs=%s", inputs_path)) $fatal(1, "no +inputs=FILE");
+    if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "no +codes=FILE");
+    if (!$value$plusargs("trim=%d", trim_code)) $fatal(1, "no +trim=CODE");
+    trim = trim_code[2:0];
+
+    file = $fopen(inputs_path, "r");
+    if (file == 0) $fatal(1, "cannot open %0s", inputs_path);
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%f\n", value);
+      if (found == 1) inputs_mv.push_back(value);
+      else if (found != -1) $fatal(1, "unreadable line in %0s", inputs_path);
+    end
+    $fclose(file);
+    if (inputs_mv.size() == 0) $fatal(1, "%0s holds no input", inputs_path);
+
+    codes_file = $fopen(codes_path, "w");
+    if (codes_file == 0) $fatal(1, "cannot write %0s", codes_path);
+
+    // reset released 0.2 us after a rising edge, as on the transistor bench
+    rst_n = 1'bx;
+    vin_v = inputs_mv[0] / 1000.0;
+    #1 rst_n = 1'b0;
+    #2199 rst_n = 1'b1;
+
+    foreach (inputs_mv[index]) begin
+      @(posedge valid);
+      #1;
+      $fdisplay(codes_file, "%.6f %0d", inputs_mv[index], dout);
+      if (index + 1 < inputs_mv.size()) vin_v = inputs_mv[index + 1] / 1000.0;
+    end
+    $fclose(codes_file);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,305 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+LSB_MV = 6.25
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+TRIM_VDDD = 1.2
+
+MODEL_SOURCES = [
+    "model/tracyc_model.sv",
+    "model/conversions_tb.sv",
+    "rtl/tracyc_digital.sv",
+    "rtl/tracyc_reset_sync.sv",
+    "rtl/tracyc_ctrl.sv",
+    "rtl/tracyc_schedule.sv",
+]
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LADDER_INFO = re.compile(
+    r"^info: trim (\d), levels((?: \S+){8}) V, step (\S+) V, gain (\S+), code 255 width error (\S+) LSB$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a run; an error line voids the run."""
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("error"):
+            raise BenchError(line)
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def parse_ladder(text):
+    """Ladder levels in V for each trim code the run stepped through, with step and gain."""
+    trims = {}
+    for line in text.splitlines():
+        match = LADDER_INFO.match(line.strip())
+        if match:
+            levels = [float(value) for value in match.group(2).split()]
+            trims[int(match.group(1))] = {
+                "levels": levels, "step_v": float(match.group(3)), "gain": float(match.group(4)),
+                "width_error": float(match.group(5))}
+    if not trims:
+        raise BenchError("the ladder run printed no levels")
+    for code, values in trims.items():
+        if not all(math.isfinite(level) for level in values["levels"]) or values["levels"][4] != 0:
+            raise BenchError(f"trim {code}: implausible ladder levels {values['levels']}")
+    return trims
+
+
+def trim_header(header, folder):
+    """The corner's header at 27 C and 3.3 V, same process, passives and mismatch seed."""
+    text = Path(header).read_text()
+    replaced = 0
+    for pattern, value in [(r"^\.temp .*$", f".temp {TRIM_TEMP}"),
+                           (r"^\.param vdd=.*$", f".param vdd={TRIM_VDD}"),
+                           (r"^\.param vddd=.*$", f".param vddd={TRIM_VDDD}")]:
+        text, count = re.subn(pattern, value, text, flags=re.MULTILINE)
+        replaced += count
+    if replaced != 3:
+        raise BenchError(f"{header}: expected one .temp, vdd and vddd line each")
+    path = folder / "header_trim.spice"
+    path.write_text(text)
+    return path
+
+
+def spiceinit(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def block_run(bench, name, header, netlist, folder, parameters=None):
+    """A bench deck of benches/ with the kit and cells of this corner and sample in place of its includes."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    title, body = deck[0], deck[1:]
+    body = [line for line in body if not re.match(r"^\.include\s+\.\./cells/", line)]
+    text = "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+    for parameter, value in (parameters or {}).items():
+        text, count = re.subn(rf"(^\.param .*\b{parameter}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{bench}: no .param {parameter}")
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_folder)
+    (run_folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, capture_output=True, text=True)
+    (run_folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {run_folder / 'run.log'}")
+    return result.stdout
+
+
+def figure(figures, name, run):
+    if name not in figures:
+        raise BenchError(f"{run} printed no {name}")
+    return figures[name]
+
+
+def amplifier_figures(folder, header, netlist):
+    """The OTA's gain, unity-gain frequency and offset, and the comparator's offset."""
+    offset = parse_figures(block_run("ota_offset", "ota_offset", header, netlist, folder))
+    open_loop = parse_figures(block_run("ota_open_loop", "ota_open_loop", header, netlist, folder))
+    comparator = parse_figures(block_run("comparator", "comparator", header, netlist, folder, {"offset_only": 1}))
+    return {
+        "ota_gain": 10 ** (figure(open_loop, "gain_db", "ota_open_loop") / 20),
+        "unity_gain_hz": figure(open_loop, "unity_gain_hz", "ota_open_loop"),
+        "ota_offset_v": figure(offset, "offset_mv", "ota_offset") / 1000,
+        "comparator_offset_v": figure(comparator, "offset_mv", "comparator") / 1000,
+        "ota_noise_v": figure(open_loop, "unity_noise_uv", "ota_open_loop") / 1e6,
+    }
+
+
+def ladder_figures(folder, header, netlist, trim_code=None):
+    settings = {"all_trims": 1} if trim_code is None else {"all_trims": 0, "trim_code": trim_code}
+    ladder = parse_ladder(block_run("ladder", "ladder", header, netlist, folder, settings))
+    check_trim_codes(ladder, trim_code)
+    return ladder
+
+
+def check_trim_codes(ladder, trim_code):
+    """Every trim code, or trim_code alone."""
+    expected = set(trim.TRIM_CODES) if trim_code is None else {trim_code}
+    if set(ladder) != expected:
+        raise BenchError(f"the ladder run gave trim codes {sorted(ladder)}, not {sorted(expected)}")
+
+
+def model_parameters(ladder, amplifier):
+    """One file's worth: the levels of every trim code in the ladder run, its step and gain, and the
+    amplifier figures."""
+    parameters = {}
+    for code, values in sorted(ladder.items()):
+        for index, level in enumerate(values["levels"]):
+            parameters[f"level_t{code}_{index}"] = level
+    reference = next(iter(ladder.values()))
+    parameters["step_v"] = reference["step_v"]
+    parameters["residue_gain"] = reference["gain"]
+    parameters.update(amplifier)
+    return parameters
+
+
+def write_parameters(parameters, path):
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+
+def build_model(folder):
+    target = folder / "model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def convert(model, parameters_file, inputs_mv, trim_code, folder, name):
+    """Codes of the model for each input, in order."""
+    inputs = folder / f"{name}_inputs.txt"
+    codes = folder / f"{name}_codes.txt"
+    inputs.write_text("".join(f"{value:.6f}\n" for value in inputs_mv))
+    command = ["vvp", "-n", str(model), f"+parameters={parameters_file}", f"+inputs={inputs}",
+               f"+codes={codes}", f"+trim={trim_code}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"the model stopped: {(result.stdout + result.stderr).strip()[-400:]}")
+    pairs = []
+    for line in codes.read_text().splitlines():
+        level, code = line.split()
+        pairs.append((float(level), int(code)))
+    if len(pairs) != len(inputs_mv):
+        raise BenchError(f"the model gave {len(pairs)} codes for {len(inputs_mv)} inputs")
+    return pairs
+
+
+def pick_trim(model, trim_parameters_file, folder):
+    """The trim procedure on the model at 27 C and 3.3 V: both edges around mid scale for each code."""
+    step = LSB_MV / 32
+    ramp = [-20.0 + step * index for index in range(int(40.0 / step) + 1)]
+    lines = []
+    for code in trim.TRIM_CODES:
+        for level, output in convert(model, trim_parameters_file, ramp, code, folder, f"trim{code}"):
+            lines.append(f"{code} {level:.6f} {output}\n")
+    record = folder / "trim_ramps.txt"
+    record.write_text("".join(lines))
+    levels = {code: trim.edges(ramp_of) for code, ramp_of in trim.read_ramps(record).items()}
+    chosen = trim.pick(levels)
+    for code in sorted(levels):
+        lower, upper = levels[code]
+        print(f"info: trim {code}: codes 255 and 256 span {(upper - lower) / LSB_MV:.3f} LSB at {TRIM_TEMP} C, {TRIM_VDD} V")
+    return chosen
+
+
+def trimmed_parameters(settings, folder):
+    """Parameters at the corner for the trim code that the procedure picks at 27 C and 3.3 V. The
+    trim's model run takes the corner's own OTA and comparator figures: the decision offset drops out
+    of the distance between the two edges, and the OTA's gain moves it by far less than the ramp's step."""
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    model = build_model(folder)
+    amplifier = amplifier_figures(folder / "blocks", header, netlist)
+    same_conditions = float(settings["SIGNOFF_TEMP"]) == TRIM_TEMP and float(settings["SIGNOFF_VDD"]) == TRIM_VDD
+    trim_ladder = ladder_figures(folder / "at_trim", header if same_conditions else trim_header(header, folder), netlist)
+    write_parameters(model_parameters(trim_ladder, amplifier), folder / "parameters_trim.txt")
+    chosen = pick_trim(model, folder / "parameters_trim.txt", folder)
+    if same_conditions:
+        ladder = {chosen: trim_ladder[chosen]}
+    else:
+        ladder = ladder_figures(folder / "blocks", header, netlist, chosen)
+    parameters = model_parameters(ladder, amplifier)
+    write_parameters(parameters, folder / "parameters.txt")
+    for name in ["step_v", "residue_gain", "ota_gain", "unity_gain_hz", "ota_offset_v", "comparator_offset_v"]:
+        print(f"info: model {name} {parameters[name]:.6g}")
+    print(f"trim_code = {chosen}")
+    return model, folder / "parameters.txt", chosen
+
+
+def linearity(settings, folder):
+    model, parameters, chosen = trimmed_parameters(settings, folder)
+    step = LSB_MV / 16
+    ramp = [-1610.0 + step * index for index in range(int(3220.0 / step) + 1)]
+    pairs = convert(model, parameters, ramp, chosen, folder, "ramp")
+    record = folder / "ramp.txt"
+    record.write_text("".join(f"{level:.6f} {code}\n" for level, code in pairs))
+    return measure.main(["linearity", str(record), "--table", str(folder / "linearity_table.txt")])
+
+
+def spectrum(settings, folder):
+    """A coherent full-scale sine near 100 Hz on the model, with the noise that .noise estimates:
+    the switch's kT/C on Cs1 and the OTA's in unity feedback, stored with each sample, and the OTA's
+    at the output at each strobe."""
+    model, parameters_file, chosen = trimmed_parameters(settings, folder)
+    noise = parse_figures(block_run("sample_noise", "sample_noise", settings["SIGNOFF_HEADER"],
+                                    settings["SIGNOFF_NETLIST"], folder / "blocks"))
+    parameters = read_parameters(parameters_file)
+    parameters["sample_noise_v"] = figure(noise, "sample_noise_uv", "sample_noise") / 1e6
+    parameters["noise_seed"] = int(settings["SIGNOFF_SEED"] or 1)
+    write_parameters(parameters, folder / "parameters_noise.txt")
+    total = math.hypot(parameters["sample_noise_v"], parameters["ota_noise_v"]) * 1e6
+    print(f"info: noise estimate from .noise: {parameters['sample_noise_v'] * 1e6:.1f} uV kT/C and "
+          f"{parameters['ota_noise_v'] * 1e6:.1f} uV OTA in unity feedback, {total:.1f} uV rms stored with each sample")
+
+    length, cycles, amplitude_mv = 4096, 41, 1596.0
+    print(f"info: {length} samples, {cycles} cycles, {cycles / length * 10e3:.2f} Hz at 10 kS/s, {amplitude_mv} mV amplitude")
+    sine = [amplitude_mv * math.sin(2 * math.pi * cycles * index / length + 0.1) for index in range(length)]
+    pairs = convert(model, folder / "parameters_noise.txt", sine, chosen, folder, "sine")
+    record = folder / "sine.txt"
+    record.write_text("".join(f"{code}\n" for _, code in pairs))
+    return measure.main(["spectrum", str(record), "--spectrum", str(folder / "spectrum_table.txt")])
+
+
+def read_parameters(path):
+    parameters = {}
+    for line in Path(path).read_text().splitlines():
+        name, value = line.split()
+        parameters[name] = float(value)
+    return parameters
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="the real-number model with block figures of this corner and sample")
+    parser.add_argument("job", choices=["parameters", "linearity", "spectrum"])
+    arguments = parser.parse_args(argv)
+    try:
+        settings = environment()
+        folder = Path(settings["SIGNOFF_DIR"])
+        if arguments.job == "parameters":
+            trimmed_parameters(settings, folder)
+            return 0
+        if arguments.job == "spectrum":
+            return spectrum(settings, folder)
+        return linearity(settings, folder)
+    except (BenchError, trim.RecordError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

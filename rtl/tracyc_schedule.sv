@@ -1,0 +1,73 @@
+module tracyc_schedule (
+    input  logic [6:0]  cycle,
+    input  logic [2:0]  decided,
+    output logic [1:0]  trial,
+    output logic        strobe,
+    output logic [2:0]  code,
+    output logic [21:0] lines
+);
+
+  logic sample, transfer_1, search_1, residue_2, reset_2, residue_3, reset_3;
+
+  // steps of the conversion
+  always_comb begin
+    sample = cycle <= 7'd22;
+    transfer_1 = cycle >= 7'd23 && cycle <= 7'd26;
+    search_1 = cycle >= 7'd27 && cycle <= 7'd38;
+    residue_2 = cycle >= 7'd39 && cycle <= 7'd43;
+    reset_2 = cycle >= 7'd44 && cycle <= 7'd46;
+    residue_3 = cycle >= 7'd70 && cycle <= 7'd74;
+    reset_3 = cycle >= 7'd75 && cycle <= 7'd77;
+  end
+
+  // bit under trial, 3 outside a search; strobe cycles end each bit slot
+  always_comb begin
+    if ((cycle >= 7'd27 && cycle <= 7'd30) || (cycle >= 7'd55 && cycle <= 7'd59) ||
+        (cycle >= 7'd86 && cycle <= 7'd89))
+      trial = 2'd2;
+    else if ((cycle >= 7'd31 && cycle <= 7'd34) || (cycle >= 7'd60 && cycle <= 7'd64) ||
+             (cycle >= 7'd90 && cycle <= 7'd93))
+      trial = 2'd1;
+    else if ((cycle >= 7'd35 && cycle <= 7'd38) || (cycle >= 7'd65 && cycle <= 7'd69) ||
+             (cycle >= 7'd94 && cycle <= 7'd97))
+      trial = 2'd0;
+    else
+      trial = 2'd3;
+
+    case (cycle)
+      7'd30, 7'd34, 7'd38, 7'd59, 7'd64, 7'd69, 7'd89, 7'd93, 7'd97: strobe = 1'b1;
+      default: strobe = 1'b0;
+    endcase
+  end
+
+  // ladder at mid scale while sampling, resetting and transferring
+  logic mid_scale;
+  assign mid_scale = cycle <= 7'd26 || (cycle >= 7'd44 && cycle <= 7'd54) || (cycle >= 7'd75 && cycle <= 7'd85);
+  assign code = mid_scale || trial == 2'd2 ? 3'b100
+              : trial == 2'd1 ? {decided[2], 2'b10}
+              : trial == 2'd0 ? {decided[2:1], 1'b1}
+              : decided;
+
+  // switch states, in the order of the controller's output ports
+  assign lines = {
+    cycle <= 7'd21 || reset_2 || reset_3,
+    cycle >= 7'd23,
+    sample,
+    cycle <= 7'd38 || (cycle >= 7'd47 && cycle <= 7'd69) || cycle >= 7'd78,
+    (cycle >= 7'd39 && cycle <= 7'd42) || (cycle >= 7'd70 && cycle <= 7'd73),
+    (cycle >= 7'd47 && cycle <= 7'd69) || cycle >= 7'd78,
+    cycle <= 7'd42 || (cycle >= 7'd70 && cycle <= 7'd73),
+    sample,
+    transfer_1 || search_1,
+    (cycle >= 7'd48 && cycle <= 7'd69) || cycle >= 7'd79,
+    residue_2 || residue_3,
+    cycle <= 7'd38 || (cycle >= 7'd48 && cycle <= 7'd69) || cycle >= 7'd79,
+    cycle <= 7'd20 || (cycle >= 7'd44 && cycle <= 7'd45) || (cycle >= 7'd75 && cycle <= 7'd76),
+    code,
+    ~code,
+    strobe,
+    ~cycle[0],
+    cycle[0]
+  };
+
+endmodule

@@ -1,0 +1,122 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import run_model  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+LSB_MV = 6.25
+
+
+def ideal_parameters(**changes):
+    parameters = {f"level_t{trim}_{code}": (code - 4) * 0.4 for trim in range(8) for code in range(8)}
+    parameters.update(step_v=1.6, residue_gain=8.0, ota_gain=1e12, unity_gain_hz=1e9,
+                      ota_offset_v=0.0, comparator_offset_v=0.0)
+    parameters.update(changes)
+    return parameters
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing")
+    return run_model.build_model(tmp_path_factory.mktemp("model"))
+
+
+def codes(model, tmp_path, parameters, inputs_mv, trim_code=4):
+    path = tmp_path / "parameters.txt"
+    run_model.write_parameters(parameters, path)
+    return [code for _, code in run_model.convert(model, path, inputs_mv, trim_code, tmp_path, "run")]
+
+
+def ideal_code(level_mv):
+    return min(511, max(0, math.floor(level_mv / LSB_MV) + 256))
+
+
+def test_ideal_parameters_give_the_ideal_quantiser(model, tmp_path):
+    inputs = [LSB_MV * (code - 256 + 0.5) for code in range(0, 512, 7)] + [-1700.0, 1700.0, 0.1, -0.1]
+    assert codes(model, tmp_path, ideal_parameters(), inputs) == [ideal_code(level) for level in inputs]
+
+
+def test_comparator_offset_moves_the_phase_1_thresholds(model, tmp_path):
+    # a 3 mV offset moves the threshold at 0 V up by 3 mV, so +1 mV reads code 255, and the 400 mV
+    # threshold likewise; with the sign swapped, -1 mV reads 256
+    inputs = [1.0, 401.0, -1.0, 399.0]
+    assert codes(model, tmp_path, ideal_parameters(comparator_offset_v=0.003), inputs) == [255, 319, 255, 319]
+    assert codes(model, tmp_path, ideal_parameters(comparator_offset_v=-0.003), inputs) == [256, 320, 256, 320]
+
+
+def test_ladder_level_of_the_trim_code_in_use(model, tmp_path):
+    # code 3's level 5 mV lower at trim 6 alone moves the -400 mV threshold down by 5 mV
+    parameters = ideal_parameters(level_t6_3=-0.405)
+    assert codes(model, tmp_path, parameters, [-403.0], trim_code=6) == [192]
+    assert codes(model, tmp_path, parameters, [-403.0], trim_code=5) == [191]
+
+
+def test_residue_gain_error_shows_in_the_fine_codes(model, tmp_path):
+    # with a residue gain of 7.9, phase 2 falls short by 1.25 %: 395 mV of phase-1 residue reads as
+    # 390 mV in place of 395 mV, one fine code lower
+    assert codes(model, tmp_path, ideal_parameters(), [395.0]) == [319]
+    assert codes(model, tmp_path, ideal_parameters(residue_gain=7.9), [395.0]) == [318]
+
+
+def test_missing_parameter_fails(model, tmp_path):
+    parameters = ideal_parameters()
+    del parameters["comparator_offset_v"]
+    with pytest.raises(run_model.BenchError):
+        codes(model, tmp_path, parameters, [0.0])
+
+
+def test_missing_level_of_the_trim_code_fails(model, tmp_path):
+    parameters = ideal_parameters()
+    del parameters["level_t2_5"]
+    assert codes(model, tmp_path, parameters, [3.0], trim_code=3) == [256]
+    with pytest.raises(run_model.BenchError):
+        codes(model, tmp_path, parameters, [300.0], trim_code=2)
+
+
+def test_unknown_parameter_fails(model, tmp_path):
+    with pytest.raises(run_model.BenchError):
+        codes(model, tmp_path, ideal_parameters(ota_gian=1.0), [0.0])
+
+
+def test_ladder_levels_are_read_for_every_trim_code():
+    ladder = run_model.parse_ladder((CASES / "model_ladder_run.log").read_text())
+    assert sorted(ladder) == list(range(8))
+    assert ladder[3]["levels"][3] == pytest.approx(-0.399932)
+    assert ladder[7]["gain"] == pytest.approx(7.99138, abs=1e-4)
+
+
+def test_garbled_ladder_line_fails():
+    ladder = run_model.parse_ladder((CASES / "model_ladder_garbled.log").read_text())
+    assert 3 not in ladder
+    with pytest.raises(run_model.BenchError):
+        run_model.check_trim_codes(ladder, None)
+
+
+def test_figures_and_errors_of_a_run():
+    assert run_model.parse_figures("gain_db = 107.3\nother text\nunity_gain_hz =  4.2e6\n") == {
+        "gain_db": 107.3, "unity_gain_hz": 4.2e6}
+    with pytest.raises(run_model.BenchError):
+        run_model.parse_figures("gain_db = 107.3\nerror: the cmfb did not settle to vcm within 60 us\n")
+
+
+def test_trim_header_moves_temperature_and_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow_cold\n.lib models mos_ss\n.option seed=3\n.temp -40\n.param vdd=3.0\n.param vddd=1.08\n")
+    text = run_model.trim_header(header, tmp_path).read_text()
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text and ".param vddd=1.2\n" in text
+    assert "mos_ss" in text and "seed=3" in text and "-40" not in text
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.0\n.param vddd=1.08\n")
+    with pytest.raises(run_model.BenchError):
+        run_model.trim_header(header, tmp_path)
