@@ -10,9 +10,11 @@ all: deps gmid rtl gds
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-build/rtl/tracyc_cosim.vvp: rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv
+RTL = rtl/tracyc_digital.sv rtl/tracyc_reset_sync.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv
+
+build/rtl/tracyc_cosim.vvp: rtl/tracyc_cosim.sv $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/tracyc_cosim.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv
+	iverilog -g2012 -o $@ rtl/tracyc_cosim.sv $(RTL)
 
 rtl: build/rtl/tracyc_cosim.vvp
 

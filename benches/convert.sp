@@ -5,12 +5,12 @@ tracyc one conversion, from reset or after a mode change
 * modes; the judged conversion is the first from reset unless one is set
 * first_mv within +/-1600 mV: a whole conversion of first_mv from reset, then the judged one of vin_mv
 * cut_us above 0: RST_N falls at cut_us for three cycles, and the judged conversion starts at its release
-* shift_us is how much later the judged conversion runs than the first from the release at 2.2 us
+* shift_us is how much later the judged conversion runs than the first from the release at 0.2 us
 .param sag=0 first_mv=1e6 cut_us=0
 .param pair = {abs(first_mv) <= 1600}
 .param cut = {cut_us > 0}
-.param release_us = {cut ? cut_us + 3 : 2.2}
-.param shift_us = {pair ? 100 : release_us - 2.2}
+.param release_us = {cut ? cut_us + 3 : 0.2}
+.param shift_us = {pair ? 100 : release_us - 0.2}
 .csparam pair = {pair}
 .csparam cut = {cut}
 .csparam shift_us = {shift_us}
@@ -36,19 +36,21 @@ rinp vinp_s vinp 10k
 rinn vinn_s vinn 10k
 vinput_mv input_mv 0 {vin_mv}
 
-* 1 MHz clock with 5 ns edges, reset released after two cycles
+* 1 MHz clock with 5 ns edges; the reset synchroniser passes a release on at the second rising edge,
+* so the first conversion's cycle 0 ends at 3 us
 * a cut is meant to fall, like each release, 0.2 us after a rising clock edge
 vclock clk_s 0 pulse(0 {vddd} 0 5n 5n 495n 1u)
 rclock clk_s clk 100
 .param cut_start = {cut ? cut_us*1u : 1}
 .param cut_end = {cut ? release_us*1u : 1.1}
-vreset rst_s 0 pwl(0 0 2.2u 0 2.205u {vddd} {cut_start} {vddd} {cut_start + 5n} 0 {cut_end} 0 {cut_end + 5n} {vddd})
+vreset rst_s 0 pwl(0 0 0.2u 0 0.205u {vddd} {cut_start} {vddd} {cut_start + 5n} 0 {cut_end} 0 {cut_end + 5n} {vddd})
 rreset rst_s rst_n 100
 
-* mid trim code until the trim procedure exists
-vtrim2 trim2 0 {vddd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* trim code; the mid code unless the convert bench's trim procedure sets it
+.param trim_code=4
+vtrim2 trim2 0 {vddd*floor(trim_code/4)}
+vtrim1 trim1 0 {vddd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vtrim0 trim0 0 {vddd*(trim_code - 2*floor(trim_code/2))}
 
 xdut vdd 0 vddd vrefp vrefn vinp vinn clk rst_n trim2 trim1 trim0
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tracyc

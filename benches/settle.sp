@@ -79,7 +79,7 @@ xdut vdd 0 vddd vrefp vrefn vinp vinn
 save xdut.outp xdut.outn
 
 * the transfer starts when the Cs1 plates step, at 49 us
-tran 10n 90u uic
+tran 10n 90u 0 50n uic
 let out = xdut.outp - xdut.outn
 meas tran early_high find out at=57u
 meas tran late_high find out at=89u
@@ -89,7 +89,7 @@ echo "info: residue near zero, output $&late_high V"
 
 alter vinp_source dc=1.7995
 alter vinn_source dc=1.4005
-tran 10n 90u uic
+tran 10n 90u 0 50n uic
 let out = xdut.outp - xdut.outn
 meas tran early_low find out at=57u
 meas tran late_low find out at=89u

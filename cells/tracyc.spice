@@ -7,7 +7,7 @@
 ainputs [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
 .model input_bridge adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1n fall_delay=1n
 
-* controller, the compiled tracyc_ctrl inside its one-vector wrapper
+* controller, the compiled tracyc_digital inside its one-vector wrapper
 actrl [clk_d rst_n_d decision_d]
 + [unity_d cf_to_out_d cf_to_vcm_d cs1_to_a_d cs1_to_vcm_d cs7_to_a_d cs7_to_vcm_d
 + cs1_to_in_d cs1_left_vcm_d cs1_to_ref_d cs_to_residue_d cs7_left_vcm_d ladder_reset_d
@@ -24,7 +24,9 @@ aoutputs [unity_d cf_to_out_d cf_to_vcm_d cs1_to_a_d cs1_to_vcm_d cs7_to_a_d cs7
 + cs1_to_in_q cs1_left_vcm_q cs1_to_ref_q cs_to_residue_q cs7_left_vcm_q ladder_reset_q
 + bit_high2_q bit_high1_q bit_high0_q bit_low2_q bit_low1_q bit_low0_q strobe_q cmfb_1_q cmfb_2_q
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] output_bridge
-.model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+* With 0.2 ns edges here the gear integration stopped with "timestep too small" at fast_hot, 8.8 ns
+* after the clock edge that follows the first strobe; the kit buffer behind sharpens a 1 ns edge again.
+.model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * one kit buffer on each control line, so the shifters see real cell edges
 xbuf_unity unity unity_q vddd vss sg13g2_buf_1

@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,7 +47,7 @@ def parse_figures(text):
     """Every 'name = number' line of a run; an error line voids the run."""
     figures = {}
     for line in text.splitlines():
-        if line.startswith("error"):
+        if line.startswith("error:"):
             raise BenchError(line)
         match = FIGURE.match(line.strip())
         if match:
@@ -98,12 +99,15 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def block_run(bench, name, header, netlist, folder, parameters=None):
-    """A bench deck of benches/ with the kit and cells of this corner and sample in place of its includes."""
+def block_run(bench, name, header, netlist, folder, parameters=None, defines=None, levels_above=""):
+    """A bench deck of benches/ with the kit and cells of this corner and sample in place of its includes.
+    parameters replace the deck's own .param values, defines add parameters that signoff would supply,
+    and levels_above holds the subcircuits above the listed cells."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     title, body = deck[0], deck[1:]
     body = [line for line in body if not re.match(r"^\.include\s+\.\./cells/", line)]
-    text = "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+    added = [f".param {key}={value}" for key, value in (defines or {}).items()]
+    text = "\n".join([title, f".include {header}", f".include {netlist}"] + added + [levels_above] + body) + "\n"
     for parameter, value in (parameters or {}).items():
         text, count = re.subn(rf"(^\.param .*\b{parameter}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
         if count != 1:
@@ -275,6 +279,52 @@ def spectrum(settings, folder):
     return measure.main(["spectrum", str(record), "--spectrum", str(folder / "spectrum_table.txt")])
 
 
+def converter_levels(folder):
+    """The analog top and the IP top, which sit above the listed cells, with the controller's
+    co-simulation image copied beside the run and the kit buffer's library."""
+    image = ROOT / "build" / "rtl" / "tracyc_cosim.vvp"
+    if not image.exists():
+        raise BenchError(f"{image} is missing; make rtl builds it")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(image, folder / "tracyc_cosim.vvp")
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    analog = (ROOT / "cells" / "tracyc_analog.spice").read_text()
+    top = (ROOT / "cells" / "tracyc.spice").read_text()
+    top = re.sub(r"^\.include\s+tracyc_analog\.spice\s*$", "", top, flags=re.MULTILINE)
+    if "$ROOT/build/rtl/tracyc_cosim.vvp" not in top:
+        raise BenchError("cells/tracyc.spice no longer names $ROOT/build/rtl/tracyc_cosim.vvp")
+    top = top.replace("$ROOT/build/rtl/tracyc_cosim.vvp", "./tracyc_cosim.vvp")
+    return f".include {stdcells}\n{analog}\n{top}\n"
+
+
+def convert_job(settings, folder):
+    """One conversion on transistors at the trim code that the procedure picks, and the same input
+    on the model with the same code."""
+    level = os.environ.get("SIGNOFF_VIN_MV")
+    if level is None:
+        raise BenchError("SIGNOFF_VIN_MV is unset")
+    level_mv = float(level)
+    model, parameters_file, chosen = trimmed_parameters(settings, folder)
+    (model_level, model_code), = convert(model, parameters_file, [level_mv], chosen, folder, "input")
+
+    run_folder = folder / "transistors"
+    output = block_run("convert", "transistors", settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder,
+                       {"trim_code": chosen}, {"vin_mv": level_mv}, converter_levels(run_folder))
+    figures = parse_figures(output)
+    code = figure(figures, "code", "the transistor conversion")
+    error = figure(figures, "error_lsb", "the transistor conversion")
+    power = figure(figures, "power_uw", "the transistor conversion")
+    print(f"info: {level_mv} mV, ideal code {measure_ideal(level_mv)}, transistors {code:.0f}, model {model_code}, trim {chosen}")
+    print(f"error_lsb = {error:g}")
+    print(f"power_uw = {power:g}")
+    print(f"model_diff_lsb = {abs(model_code - code):g}")
+    return 0
+
+
+def measure_ideal(level_mv):
+    return min(511, max(0, math.floor(level_mv / LSB_MV) + 256))
+
+
 def read_parameters(path):
     parameters = {}
     for line in Path(path).read_text().splitlines():
@@ -285,7 +335,7 @@ def read_parameters(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="the real-number model with block figures of this corner and sample")
-    parser.add_argument("job", choices=["parameters", "linearity", "spectrum"])
+    parser.add_argument("job", choices=["parameters", "convert", "linearity", "spectrum"])
     arguments = parser.parse_args(argv)
     try:
         settings = environment()
@@ -293,6 +343,8 @@ def main(argv):
         if arguments.job == "parameters":
             trimmed_parameters(settings, folder)
             return 0
+        if arguments.job == "convert":
+            return convert_job(settings, folder)
         if arguments.job == "spectrum":
             return spectrum(settings, folder)
         return linearity(settings, folder)

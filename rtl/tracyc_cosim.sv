@@ -15,7 +15,7 @@ module tracyc_cosim (
   logic [8:0] dout;
   logic valid;
 
-  tracyc_ctrl ctrl (
+  tracyc_digital digital (
       .clk,
       .rst_n,
       .cmp,

@@ -101,8 +101,8 @@ def test_garbled_ladder_line_fails():
 
 
 def test_figures_and_errors_of_a_run():
-    assert run_model.parse_figures("gain_db = 107.3\nother text\nunity_gain_hz =  4.2e6\n") == {
-        "gain_db": 107.3, "unity_gain_hz": 4.2e6}
+    assert run_model.parse_figures("gain_db = 107.3\nother text\nunity_gain_hz =  4.2e6\nerror_lsb = 0\n") == {
+        "gain_db": 107.3, "unity_gain_hz": 4.2e6, "error_lsb": 0.0}
     with pytest.raises(run_model.BenchError):
         run_model.parse_figures("gain_db = 107.3\nerror: the cmfb did not settle to vcm within 60 us\n")
 

@@ -8,6 +8,9 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The operating point still failed with all nets connected, and `rshunt` with `.nodeset` hints mended it for only some inputs and corners.** At time zero the controller has not yet driven its reset state, because XSPICE gives the co-simulation's outputs no value at the operating point, so every switch is open and node A, the ladder nodes and the CMFB nodes touch only capacitors. A convergence aid that worked at one input failed at the next after a trim change. The convert bench now skips the operating point (`uic`) and starts from zero charge on every node, with the supplies up and RST_N low. The bias starts and the OTA settles within the first 3 us, long before the end of the 22-cycle sample, and the run costs about 0.9 CPU minutes more.
 - **ngspice printed "time reversal in Icarus Shim VPI" and the run was void.** After a rejected time step ngspice asked the co-simulation for a time 0.1 ns earlier than it had already reached, more than one tick of the 1 ps precision. The co-simulation wrapper now has a precision of 10 ns. The controller has no delays, so nothing else changes.
 - **A conversion took 8.3 CPU minutes against 6.** XSPICE lowers trtol to 1 when bridges are present, which doubled the time points. The convert bench sets `xtrtol=7`, the value used without bridges, and the code and the strobe voltages did not move by more than 0.1 mV. A conversion then took 5.0 CPU minutes with the trapezoidal method, but one run in twelve stopped with "timestep too small" when the comparator's latch flipped, so the bench keeps the gear method, and a conversion takes 5.9 CPU minutes at tt.
+- **A conversion on the model took 8 ms in Icarus, so a linearity ramp of 8,243 conversions took over a minute.** The controller computed its switch states in automatic functions that Icarus evaluates call by call, about 30 us for each clock edge. The schedule is now plain combinational logic in `tracyc_schedule`, and a conversion takes about 2 ms. An Icarus bench compared every output of the old and the new controller 1 ns after each of 892,602 clock edges, over 4,463 conversions with random comparator decisions and 300 random resets, and found no difference.
+- **The rewritten controller left its switch lines unknown for the first half cycle of a simulation.** Its reset values came from a schedule instance, which Icarus had not yet evaluated when the reset branch ran at time zero. The reset state is now a constant.
+- **At fast_hot every conversion stopped with "timestep too small" 8.8 ns after the clock edge that follows the first strobe.** The output bridges of the co-simulation drove the kit buffers with 0.2 ns edges, and the gear integration failed there with a 10 ns and with a 50 ns step limit, with `maxord=2`, `rshunt`, a looser `abstol` and a larger `gmin`. With 1 ns bridge edges the conversion completes; the kit buffer sharpens the edge again before the level shifter.
 
 ## Capacitor core
 
