@@ -3,7 +3,7 @@ export PDK ?= ihp-sg13g2
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KLAYOUT_TECH = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps gmid rtl gds core-png rules convert pytest signoff test
+.PHONY: all deps gmid rtl gds core-png rules convert pytest signoff test plots
 
 all: deps gmid rtl gds
 
@@ -33,6 +33,20 @@ doc/core_layout.png: layout/core_png.py build/gds/core.gds
 	$(KLAYOUT_PYTHON) layout/core_png.py
 
 core-png: doc/core_layout.png
+
+# the datasheet's plots, from the tt runs that signoff run leaves in build/
+RUN = build/signoff/tracyc/spec
+
+doc/linearity.png: tools/plots.py $(RUN)/linearity/tt/linearity_table.txt
+	$(PYTHON) tools/plots.py linearity $(RUN)/linearity/tt/linearity_table.txt $@
+
+doc/spectrum.png: tools/plots.py $(RUN)/spectrum/tt/spectrum_table.txt
+	$(PYTHON) tools/plots.py spectrum $(RUN)/spectrum/tt/spectrum_table.txt $@
+
+doc/settling.png: tools/plots.py $(RUN)/settle/tt/settle_wave.txt
+	$(PYTHON) tools/plots.py settling $(RUN)/settle/tt/settle_wave.txt $@
+
+plots: doc/linearity.png doc/spectrum.png doc/settling.png doc/core_layout.png
 
 # own measurement of LU.b and the wide-line spacing rules on the drawn core
 rules: gds

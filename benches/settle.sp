@@ -96,5 +96,10 @@ meas tran late_low find out at=89u
 let error_low = 1000*abs(early_low - late_low)
 echo "error_mv = $&error_low"
 echo "info: residue near full scale, output $&late_low V"
+
+* waveform of the full-scale transfer for the datasheet's plot
+set wr_vecnames
+set wr_singlescale
+wrdata settle_wave.txt out
 .endc
 .end

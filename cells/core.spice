@@ -62,16 +62,17 @@ xcs7_12 cs7_right cs7_left cap_cmim w=12.5u l=12.5u
 xcs7_13 cs7_right cs7_left cap_cmim w=12.5u l=12.5u
 xcs7_14 cs7_right cs7_left cap_cmim w=12.5u l=12.5u
 
-* ladder bits, bottom plates on the driven side
-xbit2 a plate2 cap_cmim w=12.5u l=12.5u
+* ladder bits, bottom plates on the driven side; bit 2 is drawn 20 nm over a unit, so that with S2
+* below the trim that sets code 255 at tt stays near its middle code (design notes, Capacitor core)
+xbit2 a plate2 cap_cmim w=12.52u l=12.52u
 xbit1 n1 plate1 cap_cmim w=12.5u l=12.5u
 xbit0 n0 plate0 cap_cmim w=12.5u l=12.5u
 
 * series capacitors: S2 bottom plates on node A and S1 bottom plates on n0, so n1 sees top plates alone;
-* the extracted core couples n1 to node A, n0 and bit 1's plate, and S2 at 12.45 um brings bit 1 back
-* to half the MSB, within 0.1 % over the trim range (ladder bench, tt)
-xs2_1 n1 a cap_cmim w=12.45u l=12.45u
-xs2_2 n1 a cap_cmim w=12.45u l=12.45u
+* the extracted core couples n1 to node A, n0 and bit 1's plate, and S2 at 12.48 um brings bit 1 to
+* half of bit 2 within 0.12 LSB at trim codes 3 and 4 (ladder bench, tt)
+xs2_1 n1 a cap_cmim w=12.48u l=12.48u
+xs2_2 n1 a cap_cmim w=12.48u l=12.48u
 xs1_1 n1 n0 cap_cmim w=12.5u l=12.5u
 xs1_2 n1 n0 cap_cmim w=12.5u l=12.5u
 

@@ -6,7 +6,8 @@ import gdstk
 
 # sizes that must match cells/core.spice (um)
 UNIT_WIDTH = 12.5
-S2_WIDTH = 12.45
+S2_WIDTH = 12.48
+BIT2_WIDTH = 12.52
 TERM_WIDTH = 11.2
 TRIM0_WIDTH = 1.41
 TRIM1_WIDTH = 1.4
@@ -275,7 +276,7 @@ class Half:
 
     def draw_array(self):
         for (i, j), kind in ARRAY.items():
-            width = S2_WIDTH if kind == "s2" else UNIT_WIDTH
+            width = {"s2": S2_WIDTH, "bit2": BIT2_WIDTH}.get(kind, UNIT_WIDTH)
             self.place(cell_name("cmim", width, width), i * PITCH - width / 2, j * PITCH - width / 2)
         self.place(cell_name("cmim", TERM_WIDTH, TERM_WIDTH), -TERM_WIDTH / 2, -3 * PITCH - TERM_WIDTH / 2)
 
@@ -310,7 +311,7 @@ class Half:
         left, right = channel(-2), channel(1)
         self.wire("tm1", [(left, -1.0), (left, top), (right, top), (right, bus_track("a"))])
 
-        (_, edge), _ = self.plate_edge(self.unit(0, 2), "tm1", 0.0, top)
+        (_, edge), _ = self.plate_edge(self.unit(0, 2, BIT2_WIDTH), "tm1", 0.0, top)
         self.rect("tm1", -1.5, edge, 1.5, top)
         for i, j in ((-1, 1), (1, -1)):
             x = left if i < 0 else right
@@ -345,7 +346,7 @@ class Half:
 
         # bit2's bottom plate over to the inner side
         y = channel(1, -0.5)
-        self.tab(self.unit(0, 2), "bottom", 3.5, y)
+        self.tab(self.unit(0, 2, BIT2_WIDTH), "bottom", 3.5, y)
         self.exit("plate2", [(3.5, y), (channel(2, 0), y)])
 
         # n0: bit0 and the termination share a top plate bridge; both S1 reach it down their own channel
@@ -661,7 +662,7 @@ def main():
             if cell.name not in devices:
                 devices[cell.name] = cell
                 library.add(cell)
-    needed = [cell_name("cmim", w, w) for w in (UNIT_WIDTH, S2_WIDTH, TERM_WIDTH, TRIM0_WIDTH, TRIM1_WIDTH, TRIM2_WIDTH)]
+    needed = [cell_name("cmim", w, w) for w in (UNIT_WIDTH, S2_WIDTH, BIT2_WIDTH, TERM_WIDTH, TRIM0_WIDTH, TRIM1_WIDTH, TRIM2_WIDTH)]
     missing = [name for name in needed if name not in devices]
     if missing:
         raise SystemExit(f"no device cell {', '.join(missing)} in {args.pcells}; run layout/pcells.py")

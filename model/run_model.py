@@ -205,13 +205,24 @@ def convert(model, parameters_file, inputs_mv, trim_code, folder, name):
 
 
 def pick_trim(model, trim_parameters_file, folder):
-    """The trim procedure on the model at 27 C and 3.3 V: both edges around mid scale for each code."""
-    step = LSB_MV / 32
-    ramp = [-20.0 + step * index for index in range(int(40.0 / step) + 1)]
+    """The trim procedure on the model at 27 C and 3.3 V: both edges around mid scale for each code,
+    found on a ramp of one LSB steps across +/-400 mV and then read on a fine ramp of LSB/32 steps
+    across each of the two coarse intervals."""
+    coarse = [LSB_MV * index for index in range(-64, 65)]
+    fine_step = LSB_MV / 32
     lines = []
     for code in trim.TRIM_CODES:
-        for level, output in convert(model, trim_parameters_file, ramp, code, folder, f"trim{code}"):
-            lines.append(f"{code} {level:.6f} {output}\n")
+        ramp = convert(model, trim_parameters_file, coarse, code, folder, f"trim{code}_coarse")
+        fine = []
+        for wanted in (255, 257):
+            crossing = next((index for index, (_, output) in enumerate(ramp) if output >= wanted), None)
+            if crossing:
+                start = coarse[crossing - 1]
+                fine += [start + fine_step * step for step in range(1, 32)]
+        if fine:
+            fine = sorted(set(fine))
+            ramp = sorted(ramp + convert(model, trim_parameters_file, fine, code, folder, f"trim{code}_fine"))
+        lines += [f"{code} {level:.6f} {output}\n" for level, output in ramp]
     record = folder / "trim_ramps.txt"
     record.write_text("".join(lines))
     levels = {code: trim.edges(ramp_of) for code, ramp_of in trim.read_ramps(record).items()}

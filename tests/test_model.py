@@ -120,3 +120,34 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text(".param vdd=3.0\n.param vddd=1.08\n")
     with pytest.raises(run_model.BenchError):
         run_model.trim_header(header, tmp_path)
+
+
+def trim_ladder(centre, **changes):
+    # level 3 raised by 3 mV a trim code above the centre narrows code 255 by 0.48 LSB a code,
+    # so only the centre spans two LSB with code 256
+    parameters = ideal_parameters(**changes)
+    for trim_code in range(8):
+        parameters[f"level_t{trim_code}_3"] = -0.4 + 0.003 * (trim_code - centre)
+    return parameters
+
+
+@pytest.mark.parametrize("centre", [2, 5])
+def test_trim_pick_finds_the_code_that_spans_two_lsb(model, tmp_path, centre):
+    path = tmp_path / "parameters.txt"
+    run_model.write_parameters(trim_ladder(centre), path)
+    assert run_model.pick_trim(model, path, tmp_path) == centre
+
+    # the fine ramp reads both edges of the centre code to LSB/32
+    ramp = [(float(level), int(code)) for trim_code, level, code in
+            (line.split() for line in (tmp_path / "trim_ramps.txt").read_text().splitlines()) if int(trim_code) == centre]
+    lower, upper = run_model.trim.edges(ramp)
+    assert lower == pytest.approx(-LSB_MV, abs=LSB_MV / 32)
+    assert upper == pytest.approx(LSB_MV, abs=LSB_MV / 32)
+
+
+def test_trim_pick_fails_when_the_edges_lie_outside_the_search(model, tmp_path):
+    # a 450 mV decision offset puts code 255 above the +/-400 mV search
+    path = tmp_path / "parameters.txt"
+    run_model.write_parameters(trim_ladder(3, comparator_offset_v=0.45), path)
+    with pytest.raises(run_model.trim.RecordError):
+        run_model.pick_trim(model, path, tmp_path)

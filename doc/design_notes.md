@@ -16,6 +16,12 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
 - **On the schematic the trim steps were 0.17 to 0.39 LSB against the plan's 0.25 LSB, and the eight codes spanned 1.7 LSB against the plan's 1.8 LSB.** The smallest MIM the rules allow is 1.14 um wide and 1.3 um2 in area, and each trim bit also keeps the junction of its switch on n0 in both states, so the bits weighed 1 : 2.9 : 6.4 instead of 1 : 2 : 4. The drawn core changed the trim again (see Core layout).
 - **The ladder bench and the converter disagreed on the width of code 255 by about 0.5 LSB.** The bench held node A with a source and integrated the source's current across 5 ns plate edges with a 2 ns time step. The integral lost 0.4 % of the MSB's charge but only 0.07 % of bit 0's, so the width error of code 255 at the mid trim code read -0.35 LSB. With the time step capped at 0.2 ns and 0.05 ns the same bench read -0.06 LSB and +0.18 LSB. The bench's other two differences from the converter do not count. Bit 2 sits on node A, so n0 and n1 hold the same charge at codes 0 and 4, and bit 2 and Cf are made of the same units, so a quarter of the MSB is the ideal step. The bench now reads every charge from the voltage on a 10 pF charge meter on node A, resets the ladder at mid scale and also weighs Cf, the Cs1 step and Cs1 + Cs7, and it gives +0.18 LSB (schematic with the estimated loads, tt). A phase-1 walk through all eight codes with the OTA in the loop gave the same levels within 0.01 LSB, and the converter's own strobe voltages at the four DC inputs put its phase-1 levels within 0.02 LSB of the bench's, input-referred. The converter's four runs give a phase-2 residue gain of 7.989 and a phase-3 gain of 8.004 against the capacitor ratio of 8.000, and the phase-2 shortfall narrows code 255 by 0.08 LSB, to +0.09 LSB in the converter. The termination was not changed. The cause of the phase-2 shortfall is not traced yet; the settling run puts the transfer within 0.015 mV of its final value, so it is static.
+- **After trim the dnl row missed: 0.688 LSB at slow_cold sample 1, two of 60 samples above 0.6 LSB (linearity, model on the extracted core).** At tt the trim set code 255 with bit 0 on its ideal step, but bit 1 weighed 2.2 mV (0.34 LSB) less than half of bit 2, so the steps from code 1 to 2 and from 5 to 6 of phase 1, which make codes 127 and 383, ran 0.34 LSB narrow. Three attempts followed.
+  1. The first drawn core, S2 at 12.45 um and bit 2 at 12.5 um, with the specified trim: 0.374 LSB at tt without mismatch and 0.688 LSB worst over the 60 samples.
+  2. S2 at 12.48 um to bring bit 1 up to half of bit 2, and bit 2 at 12.52 um so that the trim stays near the middle of its range: 0.252, 0.314 and 0.189 LSB at tt, slow_cold and fast_hot without mismatch, and 0.747 LSB worst over the 60 samples (tt sample 16), with 59 samples met. This core is kept.
+  3. The sizes around it on the ladder bench at tt: bit 2 at 12.51 um with S2 at 12.47 um, and with one S2 unit at 12.47 um and the other at 12.48 um. A 10 nm change of one S2 unit moved the step from code 1 to 2 by 0.46 LSB, because the units' fringe to their wires changes with the plate edge, so no size holds that step within the 0.1 LSB that the trim's residue leaves room for. Sizes off the 10 nm grid break the array's wiring, as one at 12.475 um did.
+
+  The cause lies in the trim. A termination trim changes the load on n0, and in a C-2C ladder the ratio of bit 1 to bit 0 is one plus that load over S1. One trim code moves code 255 by 0.35 LSB, bit 0 by 0.45 LSB and the step from code 1 to 2 by 0.54 LSB. The code that sets code 255 within half a step can therefore leave 0.28 LSB on codes 127 and 383. In a mismatch sample the comparator's and the OTA's offsets also enter the width of code 255, so the procedure picks the neighbouring code for some samples, which adds a whole 0.54 LSB step; tt sample 16 took code 4 where its ladder alone wanted code 3. A trim with steps of about 0.15 LSB, or a second trim on S1, would meet the row. The smallest MIM capacitor the rules allow already sets the trim's step on n0, so either needs a series trim network on n0 or S1, a new layout of the trim and its extraction.
 
 ## Core layout
 
