@@ -147,6 +147,9 @@ def test_collect_lists_each_failure(tmp_path, monkeypatch):
 
 
 def test_a_missed_row_is_listed_and_a_pending_row_is_not(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("tracyc:spec:model_agreement  the model is not built\n")
+    monkeypatch.setattr(crossings, "PENDING", pending)
     monkeypatch.setattr(crossings, "CROSSINGS", [
         crossings.Crossing("slow_cold_bcs", "ss", 3.0, -40, passives="bcs", benches=["ota_loop"]),
         crossings.Crossing("fast_cold", "ff", 3.6, -40, benches=["convert"])])

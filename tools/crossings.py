@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
 CONFIG = Path("signoff/tracyc.toml")
 
 BLOCK_BENCHES = ["level_up", "bias_startup", "ota_open_loop", "ota_loop", "comparator", "ladder", "settle"]
@@ -220,7 +221,7 @@ def pending_rows(text):
 
 
 def collect(out):
-    pending = pending_rows((ROOT / "signoff" / "pending").read_text())
+    pending = pending_rows(PENDING.read_text())
     layouts = out / "layouts.txt"
     if not layouts.exists():
         raise ValueError(f"no record of the layouts that the runs simulated at {layouts}")
