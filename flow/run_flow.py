@@ -69,11 +69,17 @@ def time_corner(corner, results, work, flow_home):
     log = work / f"timing_{corner}.log"
     command = ["openroad", "-no_init", "-exit", "-threads", str(CORES), str(FLOW / "timing.tcl")]
     run_logged(command, log, work, env)
+    return read_timing(log)
 
+
+def read_timing(log):
+    """The 'result NAME VALUE' lines that timing.tcl prints, each wanted name once."""
     figures = {}
     for line in read_report(log).splitlines():
-        match = re.fullmatch(r"result (\w+) (-?[0-9.]+)", line.strip())
+        match = re.fullmatch(r"result (\w+) (\S+)", line.strip())
         if match:
+            if match[1] in figures or not re.fullmatch(r"-?[0-9]+(\.[0-9]+)?", match[2]):
+                raise FlowError(f"{log}: unreadable result line: {line.strip()}")
             figures[match[1]] = float(match[2])
     wanted = ["setup_slack_ns", "hold_slack_ns", "electrical_violations",
               "cells", "cell_area_um2", "die_width_um", "die_height_um"]

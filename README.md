@@ -2,7 +2,7 @@
 
 tracyc is a 9-bit, 10 kS/s fully differential cyclic ADC for the housekeeping telemetry of a power-management chip on IHP SG13G2. One reconfigurable MDAC built around a 3-bit C-2C ladder resolves three bits in each of three phases. Between phases the residue is sampled back onto the input capacitors, and a GAIN_SEL change of those capacitors from 2 to 16 units amplifies it by 8. The analog part uses sg13_hv devices, cap_cmim and rppd on a 3.0 to 3.6 V supply. A SystemVerilog controller on a 1.2 V supply sequences the phases and runs the search. The technique follows the paper "A Low-Power Fully Differential 9-Bit C-2C Cyclic ADC" (Bako and Baric, Section II).
 
-Every block is on transistors. The capacitor core is drawn, and every bench that holds it simulates its extraction; the other blocks are schematics. The converter is simulated with the controller co-simulated in Icarus. The model, the trim procedure, the measurement code, the logic bench and the flow are not built yet.
+Every block is on transistors. The capacitor core is drawn, and every bench that holds it simulates its extraction; the other blocks are schematics. The converter is simulated with the controller co-simulated in Icarus. A real-number model of the converter, whose parameters come from block simulations of the same corner and mismatch sample, carries the linearity and the spectrum. The [datasheet](doc/datasheet.md) describes the converter for its users.
 
 ## Block diagram
 
@@ -11,12 +11,12 @@ VINP/VINN --[tg]--+ Cs1 (2 Cu) + Cs7 (14 Cu)        +--- Cf (2 Cu) ---+
 VREFP/VREFN -[tg]-+--------- node A (ap, an) --------+----[ota]-------+-- outp/outn --[comparator]-- decision
 vcm (divider) ----+ C-2C ladder, MSB node on node A                   |
                     residue: opposite output -> Cs left plates <------+
-bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every switch, strobe, CMFB clocks
+bias --> ota         tracyc_digital (VDDD) --[sg13g2_buf_1]--[level_up]--> every switch, strobe, CMFB clocks
 ```
 
 | file | block |
 |---|---|
-| `cells/core.spice` | capacitor core: ladder, Cs1, Cs7, Cf, trim capacitors, n0 and n1 reset switches, every switch on them, estimated loads |
+| `cells/core.spice` | capacitor core: ladder, Cs1, Cs7, Cf, trim capacitors, n0 and n1 reset switches, every switch on them |
 | `cells/ota.spice` | two-stage Miller fully differential OTA with switched-capacitor CMFB |
 | `cells/comparator.spice` | PMOS-input StrongARM, set-reset latch, output at VDDD |
 | `cells/bias.spice` | weak-inversion beta multiplier with an rppd resistor and start-up |
@@ -25,8 +25,16 @@ bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every sw
 | `cells/tg.spice` | thick-oxide transmission gate |
 | `cells/tracyc_analog.spice` | analog top, connections only |
 | `cells/tracyc.spice` | IP top: analog top, one kit buffer on each control line, controller |
-| `rtl/tracyc_ctrl.sv` | controller |
-| `rtl/tracyc_cosim.sv` | one-vector wrapper of the controller for ngspice's d_cosim |
+| `rtl/tracyc_digital.sv` | digital top: reset synchroniser and controller |
+| `rtl/tracyc_reset_sync.sv` | RST_N synchroniser, asynchronous assertion and release on the second rising edge |
+| `rtl/tracyc_ctrl.sv`, `rtl/tracyc_schedule.sv` | controller: cycle count, search registers, DOUT and VALID; switch states of each cycle |
+| `rtl/tracyc_cosim.sv` | one-vector wrapper of the digital top for ngspice's d_cosim |
+| `model/tracyc_model.sv` | real-number model of the analog top, run in Icarus beside the controller |
+| `model/run_model.py` | block simulations for the model's parameters, the trim, and the convert, linearity and spectrum jobs |
+| `model/logic_tb.sv`, `model/logic_bench.py` | the controller's self-checking bench and reset test |
+| `tools/trim.py`, `tools/measure.py` | trim procedure; DNL, INL and SNDR |
+| `flow/` | the controller through the kit's stock OpenROAD flow |
+| `layout/` | the core's layout and the project's own rule measurements |
 
 ## Ports
 
@@ -37,7 +45,7 @@ bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every sw
 | VREFP, VREFN | input | 2.4 V, 0.8 V | references; full scale 3.2 V differential, 1 LSB 6.25 mV |
 | VINP, VINN | input | 0.8 to 2.4 V | differential input, common mode 1.6 V |
 | CLK | input | VDDD | 1 MHz, 100 cycles a conversion |
-| RST_N | input | VDDD | asynchronous reset, active low |
+| RST_N | input | VDDD | reset, active low; asserts at once and releases on the second rising CLK edge |
 | TRIM[2:0] | input | VDDD | static trim of the ladder termination |
 | DOUT[8:0] | output | VDDD | offset binary code, 0 for -1.6 V |
 | VALID | output | VDDD | high for one cycle when DOUT changes |
@@ -46,23 +54,31 @@ bias --> ota         tracyc_ctrl (VDDD) --[sg13g2_buf_1]--[level_up]--> every sw
 
 A conversion runs continuously from the release of RST_N. Each phase searches a ladder code D from 0 to 7 so that the residue u - (D - 4) x 0.4 V lies in [0, 0.4 V). The controller assembles DOUT = 64 D1 + 8 (7 - D2) + D3 and updates DOUT with a one-cycle VALID at cycle 98. The schedule is that of the architecture plan (Conversion): a 22-cycle sample, 5 cycles of transfer and 12 of search in phase 1, and a residue sample, reset, transfer and search in phases 2 and 3. A switch closes on a rising clock edge and opens on a falling edge, so node-A switches open half a cycle before the plate switches move and the two switches of one plate never overlap.
 
-RST_N may fall at any time. The controller returns at once to the first cycle of the sample with DOUT at 0 and VALID low, and the conversion that starts from the release is whole. A change of the input needs no reset, because the next sample takes the new input through the source impedance.
+RST_N may fall at any time. The controller returns at once to the first cycle of the sample with DOUT at 0 and VALID low. Two register stages pass the release on at the second rising edge, so a release next to a clock edge cannot leave the registers split between two cycles, and the conversion that starts from it is whole. A change of the input needs no reset, because the next sample takes the new input through the source impedance.
 
-TRIM switches three capacitors of about 1 : 2 : 4 onto n0 beside the termination, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the ladder levels in ideal steps, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. On the extracted core without mismatch (`signoff run signoff/core.toml`) it gives:
+### Trim
+
+TRIM switches three capacitors of about 1 : 2 : 4 onto n0 beside the termination, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the eight ladder levels, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. On the extracted core without mismatch (`signoff run signoff/core.toml`) it gives:
 
 | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt (LSB) | -0.89 | -0.56 | -0.21 | -0.02 | +0.34 | +0.58 | +0.80 | +0.91 |
-| slow_cold (LSB) | -1.51 | -1.12 | -0.73 | -0.44 | -0.22 | +0.10 | +0.39 | +0.61 |
-| fast_hot (LSB) | -0.45 | -0.13 | +0.22 | +0.39 | +0.76 | +0.99 | +1.19 | +1.27 |
+| tt (LSB) | -0.97 | -0.64 | -0.29 | -0.10 | +0.26 | +0.51 | +0.72 | +0.83 |
+| slow_cold (LSB) | -1.57 | -1.17 | -0.78 | -0.49 | -0.28 | +0.05 | +0.34 | +0.56 |
+| fast_hot (LSB) | -0.56 | -0.24 | +0.11 | +0.27 | +0.65 | +0.88 | +1.08 | +1.16 |
 
-The termination centres the three corners on the trim's range rather than tt on the mid code, because the wiring on n0 does not scale with the MIM corners. On the schematic with the estimated loads, the converter's own strobe voltages at the four DC inputs put its phase-1 ladder levels within 0.02 LSB of the bench's, and its phase-2 residue gain of 7.989 against the capacitor ratio of 8.000 narrows code 255 by another 0.08 LSB. The design notes give the cause of the earlier 0.5 LSB disagreement between the two.
+The termination centres the three corners on the trim's range rather than tt on the mid code, because the wiring on n0 does not scale with the MIM corners.
 
-Until the trim procedure exists, every run uses the mid code 4.
+The trim procedure (`tools/trim.py`) takes two measured input levels for each trim code, the lower edge of code 255 and the upper edge of code 256, and picks the code that brings their distance closest to two LSB; on equal distances it takes the lower code. The decision offset moves only the edge between the two codes, so it drops out. The code is picked once for each process corner and mismatch sample at 27 C and 3.3 V, and kept for the runs at the corner's own temperature and supply, as a part trimmed once in production would be. In the project the two levels are read on the model: a ramp of one LSB steps across +/-400 mV finds each edge, and a ramp of LSB/32 steps across that interval reads it.
 
-### Trim procedure (not built yet)
+### Model
 
-The procedure will take two measured input levels, the lower edge of code 255 and the upper edge of code 256, and pick the code that brings their distance closest to two LSB. The decision offset moves only the edge between the two codes, so it drops out. The code is picked once for each process corner and mismatch sample at 27 C and 3.3 V, and that code is kept for the runs at the corner's own temperature and supply, as a part trimmed once in production would be.
+`model/tracyc_model.sv` stands in for the analog top beside the controller in Icarus. Each step is the charge equation of its phase: the sample on Cs1 with the OTA's offset stored, the ladder level of the code under test for the trim in use, the residue gain of Cs1 + Cs7 over Cf, the half-scale re-centering step, the OTA's finite gain in each closed loop, the comparator's offset, and the fraction of each transfer that has settled by the strobe from the OTA's unity-gain frequency and the feedback factor. Its parameters come from block simulations of the same corner and mismatch sample with the extracted core, never typed in: the ladder bench for the levels of all eight trim codes, the residue gain and the step; ota_open_loop for the gain and the unity-gain frequency; ota_offset for the OTA's offset; and the comparator bench's offset search. One sample's block simulations and the trim take about 60 CPU seconds.
+
+Three command benches run the model through `model/run_model.py`. convert trims the part, converts one input on transistors with the chosen code and on the model, and prints error_lsb, power_uw and model_diff_lsb, so every DC figure is after trim. linearity converts a ramp of LSB/16 steps across the full scale after trim, and `tools/measure.py` takes the code edges, DNL and INL by the endpoint fit. spectrum converts a coherent full-scale sine of 4,096 samples with 41 cycles (100.1 Hz at 10 kS/s) and takes the SNDR from the signal bin against everything but DC. The sampling noise on Cs1 and the OTA's noise in unity feedback come from `.noise` runs as an estimate, drawn with a fixed seed and stored with each sample.
+
+### Controller
+
+`model/logic_tb.sv` drives the controller with the model set to the ideal quantiser. It converts inputs beside every phase-1 and phase-2 threshold, both ends of the range and beyond them, and two conversions in a row, checks each code against the ideal quantiser, DOUT between codes, VALID's cycle and width, and every output while reset holds, and prints failures; a reset test drives RST_N at points all over the cycle and counts the outputs that are unknown once reset has been applied. `flow/run_flow.py` takes the digital top through the kit's stock OpenROAD flow (Yosys with `read_slang`, sg13g2_stdcell, 40 % utilisation) and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
 ### Core layout
 
@@ -73,49 +89,63 @@ The procedure will take two measured input levels, the lower edge of code 255 an
 | item | value |
 |---|---|
 | size | 263.0 um x 211.2 um, 0.056 mm2 |
-| n1, each half | 15.4 fF, of which 4.8 fF to the substrate |
+| n1, each half | 16.7 fF, of which 4.6 fF to the substrate |
 | n0, each half | 37.0 fF, of which 17.3 fF to the substrate |
-| node A, each half | 59.0 fF |
+| node A, each half | 60.2 fF |
 | outp, outn | 33.3 fF, 34.0 fF |
 
-The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The part to the substrate exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.45 um, the termination 11.2 um, and the trim capacitors 1.41 um, two of 1.4 um and four of 1.29 um, all set from the extracted core. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.
+The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The part to the substrate exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.48 um and bit 2 is 12.52 um, so that bit 1 weighs half of bit 2 after trim; the termination is 11.2 um, and the trim capacitors 1.41 um, two of 1.4 um and four of 1.29 um, all set from the extracted core. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.
 
 `signoff run signoff/core.toml` checks the core alone: the kit's DRC deck, LVS, extraction, and two of the project's rows on the ladder bench (trim_reach: the best trim code leaves at most 0.2 LSB of width error at every corner; ladder_mismatch_sigma: the mid-code width error spreads by at most 0.3 LSB sigma over 20 samples at each corner). `make rules` measures LU.b and the wide-line spacing rules (M1.e to M5.e, M1.f to M5.f, TM2.bR) with the project's own `layout/rules.py` and fails on any violation.
 
 ## Results
 
-Figures come from the schematic (every block on transistors, estimated loads on the core) with the kit's models, in the run `signoff run signoff/tracyc.toml` that CI made before the core was drawn. Each figure is the worst over the corners that its row names, tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), and the corner column gives the corner where it was found. Power and the DC error are before trim, at the mid trim code.
+Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`make test` on a clean clone). Each is the worst over the corners that its row names, tt, slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the corner column gives the corner where it was found. "Transistors" means every block on its schematic with the capacitor core extracted from its layout (capacitance only). The convert rows are after trim, the supply-sag and mode-change rows at the mid trim code.
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| dc_error_typical | at most 1 LSB | 0 LSB on all four inputs | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
-| dc_error | at most 2 LSB | 0 LSB on all four inputs | every corner | schematic | CI, `signoff run signoff/tracyc.toml` |
-| dc_error_supply_sag (the project's own row) | at most 2 LSB | 0 LSB on all four inputs | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
-| power | at most 70 uW | 44.7 uW | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
-| ota_dc_gain | at least 75 dB | 105.2 dB | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
-| ota_phase_margin | at least 60 deg | 67.3 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| cmfb_phase_margin | at least 60 deg | 93.8 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| residue_settling | at most 1 mV | 0.015 mV | slow_cold | schematic; the row asks for the extracted core, which is not drawn yet | CI, `signoff run signoff/tracyc.toml` |
-| comparator_offset_sigma | at most 2 mV | 0.649 mV, sigma of 30 samples | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
-| bias_startup | at most 20 us | 2.46 us | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| model_agreement, dnl | | not measured, the model is not built | | | |
-| inl, sndr (stretch) | | not measured, the model is not built | | | |
-| logic_failures, logic_reset_unknowns | | not measured, the logic bench is not built | | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not measured, the flow is not built | | | |
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| dc_error_typical | at most 1 LSB | 0 LSB on all four inputs | tt | transistors |
+| dc_error | at most 2 LSB | 1 LSB at -403.125 mV | fast_hot | transistors |
+| model_agreement | at most 1 LSB | 1 LSB at -403.125 mV, 0 elsewhere | fast_hot | transistors and model |
+| power | at most 70 uW | 45.4 uW | tt | transistors |
+| ota_dc_gain | at least 75 dB | 105.2 dB | fast_hot | schematic |
+| ota_phase_margin | at least 60 deg | 73.2 deg | slow_cold | schematic |
+| cmfb_phase_margin | at least 60 deg | 93.7 deg | slow_cold | schematic |
+| residue_settling | at most 1 mV | 0.082 mV | slow_cold | transistors |
+| comparator_offset_sigma | at most 2 mV | 0.649 mV, sigma of 30 samples | tt | schematic |
+| bias_startup | at most 20 us | 2.46 us | slow_cold | schematic |
+| dnl | at most 0.6 LSB | 0.747 LSB, 59 of 60 samples met; unmet, in the pending list | tt sample 16 | model, core extracted |
+| inl (stretch) | at most 0.5 LSB | 0.297 LSB | slow_cold | model, core extracted |
+| sndr (stretch) | at least 53 dB | 55.56 dB | slow_cold | model, core extracted, noise estimated from `.noise` |
+| logic_failures | 0 | 0 | | controller and model in Icarus |
+| logic_reset_unknowns | 0 | 0 | | controller in Icarus |
+| flow_setup_slack | at least 0 ns | 9.379 ns | slow Liberty corner | routed controller |
+| flow_hold_slack | at least 0 ns | 0.103 ns | fast Liberty corner | routed controller |
+| flow_violations | 0 | 0 | | routed controller |
+| dc_error_supply_sag (own row) | at most 2 LSB | 1 LSB at -1196.875 mV | tt | transistors |
+| ota_offset_sigma (own row) | at most 0.35 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic |
+| dc_error_after_full_scale (own row) | at most 1 LSB | 0 LSB | tt | transistors |
+| dc_error_after_reset (own row) | at most 1 LSB | 0 LSB | tt | transistors |
+| ota_dc_gain_range_ends (own row) | at least 75 dB | 105.1 dB at 105 C, 3.0 V | fast_hot | schematic |
+| ota_phase_margin_range_ends (own row) | at least 60 deg | 68.6 deg at -40 C, 3.6 V | fast_hot | schematic |
 
-Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`. One conversion on transistors takes 5.9 CPU minutes at tt (ngspice 45, one thread, gear method), and the whole CI job took 15.5 minutes of wall time on 8 cores.
+Without mismatch, the linearity bench gives a DNL of 0.252, 0.314 and 0.189 LSB at tt, slow_cold and fast_hot. The design notes (Capacitor core) give the analysis of the dnl row and its three attempts. The routed controller has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um.
+
+Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it, on the core as drawn before bit 2 and S2 took their present sizes. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
+
+One conversion on transistors takes 4.5 to 5.1 CPU minutes (ngspice 45, one thread, gear method), and its model parameters and trim about one more; the CI job took CI_MINUTES minutes of wall time on 8 cores.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 
 ## Sign-off
 
-`signoff` is a tool the project needs; it comes with the machine and is not part of this repository. `signoff run signoff/tracyc.toml` judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `signoff/tracyc.limits.toml` is an unchanged copy of the specification's limits, and `signoff/tracyc.toml` adds the blocks, the benches and the project's own row dc_error_supply_sag.
+`signoff` is a tool the project needs; it comes with the machine and is not part of this repository. `signoff run signoff/tracyc.toml` judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `signoff/tracyc.limits.toml` is an unchanged copy of the specification's limits, and `signoff/tracyc.toml` adds the blocks, the benches, the planted faults and the project's own rows.
 
 ## Use
 
-The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Python 3 with the packages of `requirements.txt` (numpy, pytest, gdstk and klayout), and make.
+The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, KLayout, Python 3 with the packages of `requirements.txt` (numpy, pytest, gdstk, klayout and matplotlib), and make.
 
-Convert the default input (+3.125 mV) at tt and print the code:
+Convert the default input (+3.125 mV) at tt after trim and print the code:
 
     make convert
 
@@ -123,4 +153,4 @@ Run the tests, which install the Python packages of `requirements.txt`, build ev
 
     make test
 
-`make gds` alone builds the core's layout, `make rules` measures its LU.b and wide-line spacing, `make gmid` writes the gm/ID tables to `build/gmid/`, and `make convert VIN_MV=-403.125` converts another input.
+`make gds` alone builds the core's layout, `make rules` measures its LU.b and wide-line spacing, `make gmid` writes the gm/ID tables to `build/gmid/`, `make convert VIN_MV=-403.125` converts another input, and `make plots` redraws the datasheet's plots from the runs that `make test` leaves in `build/`.

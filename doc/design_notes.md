@@ -70,3 +70,8 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The first mode-change runs of the convert bench were void.** `sum` is not a vector function in ngspice 45, so the bench counts VALID pulses as length times mean. `meas tran code find code` replaced the vector `code` with its scalar result, so a later find on it failed with "out of interval", and the DOUT vector is now `dout_code`.
 - **The run of two conversions took the first conversion's VALID for the judged one.** The first VALID comes at 100.0 us, just after the 100 us shift where the search began. The search now starts 50 us into the judged conversion.
 - **The convert bench showed 0.8 % of excess gain in the phase 2 and phase 3 transfers.** It read the output 0.4 us into each strobe cycle, when the comparator's kick-back had moved the outputs by about 14 mV, mostly after the decision. The waveform 3 us before the strobe matched 1.6 V - 8 r within 0.5 mV. The bench now reads the output 50 ns before each strobe.
+
+## Controller flow
+
+- **The falling-edge output delays dropped the rising-edge ones.** The switch lines change on both clock edges, and a `set_output_delay` without `-add_delay` replaces the delays already set on a port. The falling-edge delays now carry `-add_delay`.
+- **The stock flow lost the project's SDC after floorplanning.** Its scripts unset `SDC_FILE` before the clock tree is built, so `flow/config.mk` passes the file again as `TRACYC_SDC`, and `post_cts.tcl` reads it once the tree exists, because the port delays count from the tree's mean clock arrival.

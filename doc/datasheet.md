@@ -1,0 +1,123 @@
+# tracyc datasheet
+
+tracyc is a 9-bit, 10 kS/s fully differential cyclic ADC for the housekeeping telemetry of a power-management chip on IHP SG13G2. A 3-bit C-2C ladder, used as a reconfigurable MDAC around one fully differential OTA, resolves three bits in each of three phases, and a change of the input capacitors from 2 to 16 units amplifies the residue by 8 between phases. The analog part runs from 3.0 to 3.6 V, and a controller on a 1.2 V supply sequences the phases. The converter takes no reference buffer of its own and draws its references only for the ladder, the re-centering step and the common-mode divider.
+
+## Ports
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | controller and interface supply |
+| VREFP, VREFN | input | 2.4 V, 0.8 V | references; full scale 3.2 V differential, 1 LSB 6.25 mV |
+| VINP, VINN | input | 0.8 to 2.4 V | differential input, common mode 1.6 V |
+| CLK | input | VDDD | 1 MHz, 100 cycles a conversion |
+| RST_N | input | VDDD | reset, active low |
+| TRIM[2:0] | input | VDDD | static trim of the ladder termination, set once a part |
+| DOUT[8:0] | output | VDDD | offset binary code; 0 up to -1.59375 V, 511 from +1.59375 V |
+| VALID | output | VDDD | high for one cycle when DOUT changes |
+
+## Operation
+
+The converter runs continuously from the release of RST_N, one conversion every 100 clock cycles. Each phase searches the ladder code D from 0 to 7 that leaves the residue u - (D - 4) x 0.4 V in [0, 0.4 V), one comparator strobe a bit. DOUT = 64 D1 + 8 (7 - D2) + D3, because the crossed residue sampling inverts the residue in phase 2.
+
+| step | cycles | what happens |
+|---|---|---|
+| phase 1 sample | 22 | the input is sampled on Cs1 with the OTA in unity feedback, which stores its offset |
+| phase 1 transfer | 5 | Cs1 moves its charge onto Cf |
+| phase 1 search | 12 | three strobes resolve D1 |
+| phase 2 residue sample | 5 | Cs1 and Cs7 take the residue from the opposite output |
+| phase 2 reset | 3 | OTA in unity feedback, ladder back at code 4 |
+| phase 2 transfer | 8 | the residue, amplified by 8 and re-centred by half the full scale, settles on Cf |
+| phase 2 search | 15 | three strobes resolve D2 |
+| phase 3 residue sample, reset, transfer | 16 | as in phase 2 |
+| phase 3 search | 12 | three strobes resolve D3 |
+| margin | 2 | DOUT and VALID are updated |
+
+DOUT changes at the start of cycle 98 of a conversion, with VALID high for that cycle. The input is sampled in cycles 0 to 21, so the code appears 76 cycles after its sample ends. Capture DOUT on the falling CLK edge while VALID is high.
+
+RST_N asserts at once and may fall at any time: the controller returns to the first cycle of the sample, DOUT goes to 0 and VALID low. Two register stages release it on the second rising CLK edge, and the first conversion then starts. A change of the input needs no reset.
+
+## Electrical characteristics
+
+VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V, CLK 1 MHz. Typical is tt at 27 C and 3.3 V; worst is the worst over tt, slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), or over the samples where the row has them. Every figure comes from the CI job's `signoff run signoff/tracyc.toml`. "Transistors" is every block on its schematic with the capacitor core extracted from its layout; "model" is the real-number model with the parameters of block simulations of the same corner and sample, on the extracted core.
+
+| parameter | limit | typical | worst | where | source |
+|---|---|---|---|---|---|
+| resolution | | 9 bits | | | |
+| conversion rate | | 10 kS/s | | | |
+| DC code error after trim, four inputs beside the phase-1 thresholds | at most 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | fast_hot, -403.125 mV | transistors |
+| DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 1 LSB | | tt, -1196.875 mV | transistors |
+| code error after a full-scale conversion, and after a reset in phase 2 | at most 1 LSB | 0 LSB | | tt, 796.875 mV | transistors |
+| model against transistors, same input and trim | at most 1 LSB | 0 LSB | 1 LSB | fast_hot, -403.125 mV | transistors and model |
+| DNL after trim | at most 0.6 LSB | 0.252 LSB | 0.747 LSB (unmet) | tt sample 16 of 20 | model |
+| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.239 LSB | 0.297 LSB | slow_cold | model |
+| SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.62 dB | 55.56 dB | slow_cold | model with `.noise` estimate |
+| power from VDD, references excluded | at most 70 uW at tt | 45.4 uW | | tt | transistors |
+| OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
+| OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
+| CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.010 mV | 0.082 mV | slow_cold | transistors |
+| comparator offset, sigma of 30 samples | at most 2 mV | 0.649 mV | | tt | schematic |
+| OTA offset, sigma of 30 samples | at most 0.35 mV | 0.421 mV (unmet) | | tt | schematic |
+| bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
+
+The power drawn from VDD at each corner, from the same convert runs:
+
+| corner | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| power (uW) | 45.4 | 24.8 | 78.8 |
+
+The specification holds power to 70 uW at the typical corner alone. At fast_hot the bias current and the 3.6 V supply both rise. The controller draws about 0.05 uW from VDDD.
+
+`make plots` draws this plot and the others from the tt runs of the same job, and `make core-png` the layout. DNL and INL at tt without mismatch:
+
+![DNL and INL against code, tt](linearity.png)
+
+## Trim
+
+TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, which widens code 255 in steps of 0.1 to 0.4 LSB. Trim each part once at 27 C and 3.3 V:
+
+1. For each TRIM code from 0 to 7, ramp the input slowly across mid scale and record the input where the code first reaches 255 and the input where it first reaches 257.
+2. Keep the code whose distance between the two inputs is closest to two LSB (12.5 mV); on equal distances keep the lower code.
+3. Tie TRIM to that code.
+
+The comparator's offset moves only the edge between codes 255 and 256, so it drops out of the distance. The code holds over the temperature and supply ranges.
+
+In the CI runs the procedure picked code 3 at tt, 4 at slow_cold and 2 at fast_hot, and codes 1 to 5 over the mismatch samples.
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise is therefore an estimate from `.noise` runs. The sampling switch's kT/C noise on Cs1 and the OTA's noise in unity feedback, both input-referred and stored with each sample, are:
+
+| corner | kT/C (uV rms) | OTA (uV rms) | total (uV rms) |
+|---|---|---|---|
+| tt | 133.2 | 187.5 | 230.1 |
+| slow_cold | 112.0 | 155.0 | 191.2 |
+| fast_hot | 157.6 | 217.5 | 268.6 |
+
+Against the quantisation noise of 1.80 mV rms (one LSB over the square root of 12), the total costs the SNDR about 0.1 dB. The spectrum is the tt run:
+
+![output spectrum, tt](spectrum.png)
+
+The settling of the gain-of-8 transfer with a full-scale residue at tt, from the residue_settling bench, is:
+
+![residue transfer, tt](settling.png)
+
+## Integration
+
+- **References.** VREFP and VREFN charge the ladder and Cs1's step in every transfer and feed the 500 kOhm common-mode divider. Every figure here was simulated with each reference driven through 20 Ohm, so the references need a source that stays within that impedance at the clock rate, which decoupling beside the macro gives.
+- **Supply.** Decouple VDD to VSS beside the macro. The dc_error_supply_sag figure holds while VDD falls from 3.6 V to 3.0 V in 3 us during the phase 2 transfer.
+- **Input.** Every figure was simulated with each input driven through 10 kOhm. The input sees Cs1 (two units, 0.47 pF a side) through a switch for the 22 cycles of the sample.
+- **VDDD.** The controller, its inputs and DOUT and VALID run at VDDD from 1.08 to 1.32 V. The level shifters inside the macro take the controller's lines up to VDD.
+
+## Layout
+
+The capacitor core measures 263.0 um by 211.2 um. The controller, routed by the kit's stock OpenROAD flow, has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um, with a setup slack of 9.379 ns and a hold slack of 0.103 ns over the slow and fast Liberty corners.
+
+![core layout](core_layout.png)
+
+## Known limits
+
+- **DNL.** The worst of the 60 mismatch samples reads 0.747 LSB against 0.6 LSB (tt sample 16), and 59 samples meet the row. A termination trim moves the step from code 1 to 2 about 1.5 times as much as code 255, so one trim code can leave about 0.3 LSB on codes 127 and 383, and a sample's offsets can tip the trim to the neighbouring code. A finer trim or a second trim on S1 would meet the row.
+- **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. The input pair large enough for the budget costs phase margin and node-A capacitance and waits for a re-tuned compensation.
+- **Corners.** The rows are judged at the three corners above. The crossings of the specification's ranges are run outside CI, and one of them, ss transistors with bcs passives at -40 C and 3.0 V, has no corner of its own in CI.
