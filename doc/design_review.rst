@@ -4,8 +4,8 @@ Design review
 The plan of tracyc was reviewed before design work began, and the plan was fixed as listed
 below. A second reading of the fixed plan raised four further cases, and a review of the first
 cut on transistors raised six more, which follow the first table. Each row names the run or
-test in this project that covers it. Rows whose covering run belongs to a part that is not
-built yet say so, and that part stands in the pending list.
+test in this project that covers it. Rows whose covering row is unmet say so, and that row stands
+in the pending list.
 
 Findings on the plan
 --------------------
@@ -26,9 +26,10 @@ Findings on the plan
      - S2 has its bottom plate on node A and S1 on n0, so n1 carries top plates only, at most
        0.5 fF in all. The schematic core carries the estimated loads as ``cparasitic``.
      - The drawn core, whose extraction every bench simulates, and the ladder bench in
-       ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 15.4 fF on n1, 4.8 fF
-       of it to the substrate, and S2 and the termination are sized from it. The dnl row
-       belongs to the model, which is not built yet.
+       ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 16.7 fF on n1, 4.6 fF
+       of it to the substrate, and S2 and the termination are sized from it. The dnl row on
+       the model (linearity) misses at 0.747 LSB in one of 60 samples and stands in the
+       pending list.
    * - 2
      - high
      - With 10 um units and 0.8 mV of decision offset, a fifth of the 20-sample seeds exceed
@@ -38,15 +39,16 @@ Findings on the plan
      - The comparator bench over 30 samples (comparator_offset_sigma), the OTA offset bench
        over 30 samples (ota_offset_sigma, pending at 0.421 mV), and the ladder bench on the
        extracted core for the trim's range and its spread under mismatch (trim_reach,
-       ladder_mismatch_sigma). The dnl row belongs to the model, not built yet.
+       ladder_mismatch_sigma). The dnl row on the model (linearity) misses at 0.747 LSB in one
+       of 60 samples and stands in the pending list.
    * - 3
      - high
      - Wired like the ladder, the half-scale step on Cs1 converts +3.125 mV to 312, and
        decoding the inverted phase by negation overflows.
      - The step raises the output (P-side Cs1 plates to VREFN, N-side to VREFP), and
        DOUT = 64 D1 + 8 (7 - D2) + D3.
-     - The convert bench on the four inputs (dc_error_typical, dc_error). The logic bench
-       against the model is not built yet.
+     - The convert bench on the four inputs (dc_error_typical, dc_error), and the logic bench
+       against the model (logic_failures).
    * - 4
      - high
      - The large input pairs load each output with 1.6 to 2.1 pF in unity feedback, which
@@ -64,7 +66,8 @@ Findings on the plan
      - Three cycles a bit in the phase 2 search settle a 0.8 V step only to 9 to 12 mV.
      - Five cycles a bit in phase 2, four in phase 3, a 22-cycle phase 1 sample.
      - The controller schedule, and the convert bench, which prints the differential output at
-       every strobe. The settling term of the model is not built yet.
+       every strobe, and the model's settling term from the OTA's unity-gain frequency
+       (model_agreement).
    * - 7
      - medium
      - Measured against the ideal 8 r, the OTA's finite gain alone fails residue_settling.
@@ -103,14 +106,15 @@ Cases from the second reading
        the dnl and dc_error rows, while the product is trimmed once.
      - The code is picked once for each process corner and mismatch sample at 27 C and
        3.3 V, and kept for the runs at that corner's own temperature and supply.
-     - The trim procedure, not built yet; the rule stands in its description in the README.
+     - The trim procedure on the model in the convert and linearity benches (dc_error,
+       model_agreement, dnl).
    * - 2
      - medium
      - Trimming the width of code 255 also trims out the decision offset and can push codes
        63, 191, 319 and 447 of a good part to -0.61 LSB.
      - The procedure trims the distance between the lower edge of code 255 and the upper
        edge of code 256 to two LSB, from which the decision offset drops out.
-     - The trim procedure, not built yet; the rule stands in its description in the README.
+     - ``tools/trim.py`` and its tests, and the linearity bench (dnl).
    * - 3
      - high
      - A 60 um route to n1 in the planned array adds about 3 fF, six times the 0.5 fF
@@ -119,7 +123,9 @@ Cases from the second reading
        reset switch are placed together.
      - The drawn core: the n1 units and their reset switch sit in the centre cross, S2 is
        sized from the extraction, and trim_reach holds the best trim code to 0.2 LSB at every
-       corner (``signoff run signoff/core.toml``).
+       corner (``signoff run signoff/core.toml``). After trim, codes 127 and 383 still carry
+       the worst DNL in the linearity bench, and the dnl row stands in the pending list; the
+       design notes (Capacitor core) give the cause.
    * - 4
      - medium
      - No run lets VDD sag during a conversion, so a slow recovery of bias, CMFB or offset
@@ -168,7 +174,8 @@ Findings on the first cut
      - medium
      - RST_N is released asynchronously into registers on both clock edges.
      - A reset synchroniser with asynchronous assertion and synchronous release.
-     - Not built yet; the logic bench and its reset test stand in the pending list.
+     - ``rtl/tracyc_reset_sync.sv``, the logic bench's reset test (logic_reset_unknowns) and
+       the flow's timing (flow_setup_slack, flow_hold_slack).
    * - 14
      - medium
      - The comparator's offset sigma is 0.65 mV against the plan's 0.5 mV, the OTA's offset
@@ -176,7 +183,8 @@ Findings on the first cut
      - The OTA's offset over 30 samples, a row on the drawn core's best trim, and the dnl row
        on the model to decide whether the comparator must grow.
      - ota_offset_sigma (0.421 mV against 0.35 mV, pending), trim_reach and
-       ladder_mismatch_sigma; the dnl row is not built yet.
+       ladder_mismatch_sigma, and the dnl row on the model, which misses at 0.747 LSB in one of
+       60 samples.
    * - 15
      - low
      - The ladder and level_up benches ran in no row.
