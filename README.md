@@ -133,7 +133,7 @@ Without mismatch, the linearity bench gives a DNL of 0.252, 0.314 and 0.189 LSB 
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it, on the core as drawn before bit 2 and S2 took their present sizes. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-One conversion on transistors takes 4.5 to 5.1 CPU minutes (ngspice 45, one thread, gear method), and its model parameters and trim about one more; the CI job took 37.9 minutes of wall time and 247 CPU minutes on 8 cores. That is over the project's budget of 30 minutes, and the pending list carries it. The conversions on transistors (19 conversions' worth with the supply-sag and mode-change runs) and the 63 linearity runs take most of it, and the project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale ends the job alone.
+One conversion on transistors takes 4.5 to 5.1 CPU minutes (ngspice 45, one thread, gear method), and its model parameters and trim about one more; the CI job took 37.9 and 43.9 minutes of wall time (247 and 282 CPU minutes) in two runs on 8 cores. That is over the project's budget of 30 minutes, and the pending list carries it. The conversions on transistors (19 conversions' worth with the supply-sag and mode-change runs) and the 63 linearity runs take most of it, and the project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale ends the job alone.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

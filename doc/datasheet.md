@@ -67,7 +67,7 @@ The power drawn from VDD at each corner, from the same convert runs:
 |---|---|---|---|
 | power (uW) | 45.4 | 24.8 | 78.8 |
 
-The specification holds power to 70 uW at the typical corner alone. At fast_hot the bias current and the 3.6 V supply both rise. The controller draws about 0.05 uW from VDDD.
+The specification holds power to 70 uW at the typical corner alone. The current from VDD is 8.3 uA at slow_cold and 21.9 uA at fast_hot. The controller draws about 0.05 uW from VDDD.
 
 `make plots` draws this plot and the others from the tt runs of the same job, and `make core-png` the layout. DNL and INL at tt without mismatch:
 
