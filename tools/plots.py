@@ -82,7 +82,7 @@ def settling(wave, out, start_us, stop_us):
 
 def save(figure, out):
     figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    figure.savefig(out, dpi=DPI, metadata={"Software": "tools/plots.py with matplotlib"})
     plt.close(figure)
 
 

@@ -100,40 +100,40 @@ The loads are the extracted layout's (`signoff extract signoff/core.toml core`, 
 
 ## Results
 
-Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`make test` on a clean clone). Each is the worst over the corners that its row names, tt, slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the corner column gives the corner where it was found. "Transistors" means every block on its schematic with the capacitor core extracted from its layout (capacitance only). The convert rows are after trim, the supply-sag and mode-change rows at the mid trim code.
+Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`make test` on a clean clone). Each is the worst over the corners that its row names, tt, slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and the corner column gives the corner where it was found. "Schematic, core extracted" means every block on its schematic with the capacitor core extracted from its layout (capacitance only), and "model" the real-number model with the parameters of block simulations on that netlist. The convert rows are after trim, the supply-sag and mode-change rows at the mid trim code.
 
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| dc_error_typical | at most 1 LSB | 0 LSB on all four inputs | tt | transistors |
-| dc_error | at most 2 LSB | 1 LSB at -403.125 mV | fast_hot | transistors |
-| model_agreement | at most 1 LSB | 1 LSB at -403.125 mV, 0 elsewhere | fast_hot | transistors and model |
-| power | at most 70 uW | 45.4 uW | tt | transistors |
-| ota_dc_gain | at least 75 dB | 105.2 dB | fast_hot | schematic |
-| ota_phase_margin | at least 60 deg | 73.2 deg | slow_cold | schematic |
-| cmfb_phase_margin | at least 60 deg | 93.7 deg | slow_cold | schematic |
-| residue_settling | at most 1 mV | 0.082 mV | slow_cold | transistors |
-| comparator_offset_sigma | at most 2 mV | 0.649 mV, sigma of 30 samples | tt | schematic |
-| bias_startup | at most 20 us | 2.46 us | slow_cold | schematic |
-| dnl | at most 0.6 LSB | 0.747 LSB, 59 of 60 samples met; unmet, in the pending list | tt sample 16 | model, core extracted |
-| inl (stretch) | at most 0.5 LSB | 0.297 LSB | slow_cold | model, core extracted |
-| sndr (stretch) | at least 53 dB | 55.56 dB | slow_cold | model, core extracted, noise estimated from `.noise` |
-| logic_failures | 0 | 0 | | controller and model in Icarus |
-| logic_reset_unknowns | 0 | 0 | | controller in Icarus |
-| flow_setup_slack | at least 0 ns | 9.379 ns | slow Liberty corner | routed controller |
-| flow_hold_slack | at least 0 ns | 0.103 ns | fast Liberty corner | routed controller |
-| flow_violations | 0 | 0 | | routed controller |
-| dc_error_supply_sag (own row) | at most 2 LSB | 1 LSB at -1196.875 mV | tt | transistors |
-| ota_offset_sigma (own row) | at most 0.35 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic |
-| dc_error_after_full_scale (own row) | at most 1 LSB | 0 LSB | tt | transistors |
-| dc_error_after_reset (own row) | at most 1 LSB | 0 LSB | tt | transistors |
-| ota_dc_gain_range_ends (own row) | at least 75 dB | 105.1 dB at 105 C, 3.0 V | fast_hot | schematic |
-| ota_phase_margin_range_ends (own row) | at least 60 deg | 68.6 deg at -40 C, 3.6 V | fast_hot | schematic |
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| dc_error_typical | at most 1 LSB | 0 LSB on all four inputs | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| dc_error | at most 2 LSB | 1 LSB at -403.125 mV | fast_hot | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| model_agreement | at most 1 LSB | 1 LSB at -403.125 mV, 0 elsewhere | fast_hot | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
+| power | at most 70 uW | 45.4 uW | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| ota_dc_gain | at least 75 dB | 105.2 dB | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
+| ota_phase_margin | at least 60 deg | 73.2 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
+| cmfb_phase_margin | at least 60 deg | 93.7 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
+| residue_settling | at most 1 mV | 0.082 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| comparator_offset_sigma | at most 2 mV | 0.649 mV, sigma of 30 samples | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
+| bias_startup | at most 20 us | 2.46 us | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
+| dnl | at most 0.6 LSB | 0.747 LSB, 59 of 60 samples met; unmet, in the pending list | tt sample 16 | model | CI, `signoff run signoff/tracyc.toml` |
+| inl (stretch) | at most 0.5 LSB | 0.297 LSB | slow_cold | model | CI, `signoff run signoff/tracyc.toml` |
+| sndr (stretch) | at least 53 dB | 55.56 dB | slow_cold | model, noise estimated from `.noise` | CI, `signoff run signoff/tracyc.toml` |
+| logic_failures | 0 | 0 | | controller and model in Icarus | CI, `signoff run signoff/tracyc.toml` |
+| logic_reset_unknowns | 0 | 0 | | controller in Icarus | CI, `signoff run signoff/tracyc.toml` |
+| flow_setup_slack | at least 0 ns | 9.379 ns | slow Liberty corner | routed controller | CI, `signoff run signoff/tracyc.toml` |
+| flow_hold_slack | at least 0 ns | 0.103 ns | fast Liberty corner | routed controller | CI, `signoff run signoff/tracyc.toml` |
+| flow_violations | 0 | 0 | | routed controller | CI, `signoff run signoff/tracyc.toml` |
+| dc_error_supply_sag (own row) | at most 2 LSB | 1 LSB at -1196.875 mV | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| ota_offset_sigma (own row) | at most 0.35 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
+| dc_error_after_full_scale (own row) | at most 1 LSB | 0 LSB | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| dc_error_after_reset (own row) | at most 1 LSB | 0 LSB | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| ota_dc_gain_range_ends (own row) | at least 75 dB | 105.1 dB at 105 C, 3.0 V | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
+| ota_phase_margin_range_ends (own row) | at least 60 deg | 68.6 deg at -40 C, 3.6 V | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
 
-Without mismatch, the linearity bench gives a DNL of 0.252, 0.314 and 0.189 LSB at tt, slow_cold and fast_hot. The design notes (Capacitor core) give the analysis of the dnl row and its three attempts. The routed controller has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um.
+Without mismatch, the linearity bench of the same run gives a DNL of 0.252, 0.314 and 0.189 LSB at tt, slow_cold and fast_hot (model). The design notes (Capacitor core) give the analysis of the dnl row and its three attempts. In the flow bench of the same run, the routed controller has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um.
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it, on the core as drawn before bit 2 and S2 took their present sizes. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-One conversion on transistors takes 4.5 to 5.1 CPU minutes (ngspice 45, one thread, gear method), and its model parameters and trim about one more; the CI job took 37.9 and 43.9 minutes of wall time (247 and 282 CPU minutes) in two runs on 8 cores. That is over the project's budget of 30 minutes, and the pending list carries it. The conversions on transistors (19 conversions' worth with the supply-sag and mode-change runs) and the 63 linearity runs take most of it, and the project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale ends the job alone.
+In the convert runs of the same job, one conversion on the schematic with the core extracted took 4.5 to 5.1 CPU minutes (ngspice 45, one thread, gear method), and its model parameters and trim about one more; the CI job took 37.9 and 43.9 minutes of wall time (247 and 282 CPU minutes) in two runs on 8 cores. That is over the project's budget of 30 minutes, and the pending list carries it. The conversions on transistors (19 conversions' worth with the supply-sag and mode-change runs) and the 63 linearity runs take most of it, and the project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale ends the job alone.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

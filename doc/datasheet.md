@@ -39,29 +39,29 @@ RST_N asserts at once and may fall at any time: the controller returns to the fi
 
 ## Electrical characteristics
 
-VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V, CLK 1 MHz. Typical is tt at 27 C and 3.3 V; worst is the worst over tt, slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), or over the samples where the row has them. Every figure comes from the CI job's `signoff run signoff/tracyc.toml`. "Transistors" is every block on its schematic with the capacitor core extracted from its layout; "model" is the real-number model with the parameters of block simulations of the same corner and sample, on the extracted core.
+VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V, CLK 1 MHz. Typical is tt at 27 C and 3.3 V; worst is the worst over tt, slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), or over the samples where the row has them. Every figure comes from the CI job's `signoff run signoff/tracyc.toml`. "Schematic, core extracted" is every block on its schematic with the capacitor core extracted from its layout; "model" is the real-number model with the parameters of block simulations of the same corner and sample, on the extracted core.
 
 | parameter | limit | typical | worst | where | source |
 |---|---|---|---|---|---|
 | resolution | | 9 bits | | | |
 | conversion rate | | 10 kS/s | | | |
-| DC code error after trim, four inputs beside the phase-1 thresholds | at most 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | fast_hot, -403.125 mV | transistors |
-| DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 1 LSB | | tt, -1196.875 mV | transistors |
-| code error after a full-scale conversion, and after a reset in phase 2 | at most 1 LSB | 0 LSB | | tt, 796.875 mV | transistors |
-| model against transistors, same input and trim | at most 1 LSB | 0 LSB | 1 LSB | fast_hot, -403.125 mV | transistors and model |
+| DC code error after trim, four inputs beside the phase-1 thresholds | at most 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | fast_hot, -403.125 mV | schematic, core extracted |
+| DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 1 LSB | | tt, -1196.875 mV | schematic, core extracted |
+| code error after a full-scale conversion, and after a reset in phase 2 | at most 1 LSB | 0 LSB | | tt, 796.875 mV | schematic, core extracted |
+| model against transistors, same input and trim | at most 1 LSB | 0 LSB | 1 LSB | fast_hot, -403.125 mV | schematic, core extracted, and model |
 | DNL after trim | at most 0.6 LSB | 0.252 LSB | 0.747 LSB (unmet) | tt sample 16 of 20 | model |
 | INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.239 LSB | 0.297 LSB | slow_cold | model |
 | SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.62 dB | 55.56 dB | slow_cold | model with `.noise` estimate |
-| power from VDD, references excluded | at most 70 uW at tt | 45.4 uW | | tt | transistors |
+| power from VDD, references excluded | at most 70 uW at tt | 45.4 uW | | tt | schematic, core extracted |
 | OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
 | OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
 | CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
-| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.010 mV | 0.082 mV | slow_cold | transistors |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.010 mV | 0.082 mV | slow_cold | schematic, core extracted |
 | comparator offset, sigma of 30 samples | at most 2 mV | 0.649 mV | | tt | schematic |
 | OTA offset, sigma of 30 samples | at most 0.35 mV | 0.421 mV (unmet) | | tt | schematic |
 | bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
 
-The power drawn from VDD at each corner, from the same convert runs:
+The power drawn from VDD at each corner, from the same convert runs (schematic, core extracted):
 
 | corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -87,7 +87,7 @@ In the CI runs the procedure picked code 3 at tt, 4 at slow_cold and 2 at fast_h
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise is therefore an estimate from `.noise` runs. The sampling switch's kT/C noise on Cs1 and the OTA's noise in unity feedback, both input-referred and stored with each sample, are:
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise is therefore an estimate from `.noise` runs. The sampling switch's kT/C noise on Cs1 and the OTA's noise in unity feedback, both input-referred and stored with each sample, are, from the spectrum bench of the same job:
 
 | corner | kT/C (uV rms) | OTA (uV rms) | total (uV rms) |
 |---|---|---|---|
@@ -112,7 +112,7 @@ The settling of the gain-of-8 transfer with a full-scale residue at tt, from the
 
 ## Layout
 
-The capacitor core measures 263.0 um by 211.2 um. The controller, routed by the kit's stock OpenROAD flow, has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um, with a setup slack of 9.379 ns and a hold slack of 0.103 ns over the slow and fast Liberty corners.
+The drawn capacitor core measures 263.0 um by 211.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um, with a setup slack of 9.379 ns and a hold slack of 0.103 ns over the slow and fast Liberty corners.
 
 ![core layout](core_layout.png)
 

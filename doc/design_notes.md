@@ -11,6 +11,8 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **A conversion on the model took 8 ms in Icarus, so a linearity ramp of 8,243 conversions took over a minute.** The controller computed its switch states in automatic functions that Icarus evaluates call by call, about 30 us for each clock edge. The schedule is now plain combinational logic in `tracyc_schedule`, and a conversion takes about 2 ms. An Icarus bench compared every output of the old and the new controller 1 ns after each of 892,602 clock edges, over 4,463 conversions with random comparator decisions and 300 random resets, and found no difference.
 - **The rewritten controller left its switch lines unknown for the first half cycle of a simulation.** Its reset values came from a schedule instance, which Icarus had not yet evaluated when the reset branch ran at time zero. The reset state is now a constant.
 - **At fast_hot every conversion stopped with "timestep too small" 8.8 ns after the clock edge that follows the first strobe.** The output bridges of the co-simulation drove the kit buffers with 0.2 ns edges, and the gear integration failed there with a 10 ns and with a 50 ns step limit, with `maxord=2`, `rshunt`, a looser `abstol` and a larger `gmin`. With 1 ns bridge edges the conversion completes; the kit buffer sharpens the edge again before the level shifter.
+- **With one S2 unit left out of the core, the trim procedure stopped the linearity run instead of failing its row.** Its ramp covered only +/-20 mV around mid scale, and the faulty part moved code 255 out of it, so no edge was found. The procedure now finds each edge on a ramp of one LSB steps across +/-400 mV and reads it on a fine ramp of LSB/32 steps across that interval, which takes fewer conversions than the old ramp and picks the same codes.
+- **A crossings test began to fail once the model was built.** It expected the model_agreement row to be pending and read the project's own pending list, which no longer held it. The test now gives the crossings script a pending list of its own.
 
 ## Capacitor core
 
