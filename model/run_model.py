@@ -316,7 +316,7 @@ def convert_job(settings, folder):
         raise BenchError("SIGNOFF_VIN_MV is unset")
     level_mv = float(level)
     model, parameters_file, chosen = trimmed_parameters(settings, folder)
-    (model_level, model_code), = convert(model, parameters_file, [level_mv], chosen, folder, "input")
+    (_, model_code), = convert(model, parameters_file, [level_mv], chosen, folder, "input")
 
     run_folder = folder / "transistors"
     output = block_run("convert", "transistors", settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder,
@@ -325,14 +325,14 @@ def convert_job(settings, folder):
     code = figure(figures, "code", "the transistor conversion")
     error = figure(figures, "error_lsb", "the transistor conversion")
     power = figure(figures, "power_uw", "the transistor conversion")
-    print(f"info: {level_mv} mV, ideal code {measure_ideal(level_mv)}, transistors {code:.0f}, model {model_code}, trim {chosen}")
+    print(f"info: {level_mv} mV, ideal code {ideal_code(level_mv)}, transistors {code:.0f}, model {model_code}, trim {chosen}")
     print(f"error_lsb = {error:g}")
     print(f"power_uw = {power:g}")
     print(f"model_diff_lsb = {abs(model_code - code):g}")
     return 0
 
 
-def measure_ideal(level_mv):
+def ideal_code(level_mv):
     return min(511, max(0, math.floor(level_mv / LSB_MV) + 256))
 
 
