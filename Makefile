@@ -66,7 +66,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 8 tests
 
 signoff: all
 	signoff run signoff/core.toml

@@ -82,7 +82,7 @@ xcore vinp vinn vrefp vrefn vcm ap an outp outn
 + low2 low2_bar low1 low1_bar low0 low0_bar
 + trim2 trim2_b trim1 trim1_b trim0 trim0_b vdd 0 core
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

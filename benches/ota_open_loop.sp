@@ -101,12 +101,17 @@ let out_cm = (v(outp) + v(outn))/2
 let first_cm = (v(xdut.first_p) + v(xdut.first_n))/2
 let load_cap = v(xdut.load_gate) - out_cm
 let tail_cap = v(xdut.tail_gate) - first_cm
+let out_diff = v(outp) - v(outn)
+let diff_now = 10
+let diff_before = -10
 let load_now = -10
 let load_before = 10
 let tail_now = -10
 let tail_before = 10
 let cm_now = -1
 let first_now = -1
+meas tran diff_now avg out_diff from=56u to=58u
+meas tran diff_before avg out_diff from=52u to=54u
 meas tran load_now avg load_cap from=56u to=58u
 meas tran load_before avg load_cap from=52u to=54u
 meas tran tail_now avg tail_cap from=56u to=58u
@@ -118,6 +123,18 @@ if abs(load_now - load_before) < 0.5m & abs(tail_now - tail_before) < 0.5m & abs
   set settled = 1
 else
   echo "error: the cmfb did not settle to vcm within 60 us"
+end
+
+* The transient runs in unity feedback, so its differential output is the input-referred offset, as
+* in the offset bench; the model takes it from here. 2 uV is under 1 % of the 0.35 mV budget.
+let drift_uv = 1e6*(diff_now - diff_before)
+let offset = 1000*diff_now
+set offset_text = "$&offset"
+set offset_settled = 0
+if abs(drift_uv) <= 2
+  set offset_settled = 1
+else
+  echo "info: the differential output still moves by $&drift_uv uV"
 end
 set load_offset_text = "$&load_now"
 set tail_offset_text = "$&tail_now"
@@ -189,6 +206,9 @@ if $settled = 1 & $found = 1
   echo "gain_db = $gain_text"
   echo "unity_gain_hz = $unity_text"
   echo "unity_noise_uv = $noise_text"
+  if $offset_settled = 1
+    echo "offset_mv = $offset_text"
+  end
 else
   echo "error: no figure printed"
 end

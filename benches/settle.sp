@@ -73,7 +73,7 @@ xdut vdd 0 vddd vrefp vrefn vinp vinn
 
 * The CMFB sense nodes touch only capacitors and switches, so the run skips the operating point
 * and starts from zero charge with the supplies up (uic); all settles within the phase 1 sample.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 save xdut.outp xdut.outn

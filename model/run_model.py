@@ -130,14 +130,14 @@ def figure(figures, name, run):
 
 
 def amplifier_figures(folder, header, netlist):
-    """The OTA's gain, unity-gain frequency and offset, and the comparator's offset."""
-    offset = parse_figures(block_run("ota_offset", "ota_offset", header, netlist, folder))
+    """The OTA's gain, unity-gain frequency, offset and noise from the open-loop bench, whose settling
+    transient runs in unity feedback, and the comparator's offset."""
     open_loop = parse_figures(block_run("ota_open_loop", "ota_open_loop", header, netlist, folder))
     comparator = parse_figures(block_run("comparator", "comparator", header, netlist, folder, {"offset_only": 1}))
     return {
         "ota_gain": 10 ** (figure(open_loop, "gain_db", "ota_open_loop") / 20),
         "unity_gain_hz": figure(open_loop, "unity_gain_hz", "ota_open_loop"),
-        "ota_offset_v": figure(offset, "offset_mv", "ota_offset") / 1000,
+        "ota_offset_v": figure(open_loop, "offset_mv", "ota_open_loop") / 1000,
         "comparator_offset_v": figure(comparator, "offset_mv", "comparator") / 1000,
         "ota_noise_v": figure(open_loop, "unity_noise_uv", "ota_open_loop") / 1e6,
     }

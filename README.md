@@ -72,7 +72,7 @@ The trim procedure (`tools/trim.py`) takes two measured input levels for each tr
 
 ### Model
 
-`model/tracyc_model.sv` stands in for the analog top beside the controller in Icarus. Each step is the charge equation of its phase: the sample on Cs1 with the OTA's offset stored, the ladder level of the code under test for the trim in use, the residue gain of Cs1 + Cs7 over Cf, the half-scale re-centering step, the OTA's finite gain in each closed loop, the comparator's offset, and the fraction of each transfer that has settled by the strobe from the OTA's unity-gain frequency and the feedback factor. Its parameters come from block simulations of the same corner and mismatch sample with the extracted core, never typed in: the ladder bench for the levels of all eight trim codes, the residue gain and the step; ota_open_loop for the gain and the unity-gain frequency; ota_offset for the OTA's offset; and the comparator bench's offset search. One sample's block simulations and the trim take about 60 CPU seconds.
+`model/tracyc_model.sv` stands in for the analog top beside the controller in Icarus. Each step is the charge equation of its phase: the sample on Cs1 with the OTA's offset stored, the ladder level of the code under test for the trim in use, the residue gain of Cs1 + Cs7 over Cf, the half-scale re-centering step, the OTA's finite gain in each closed loop, the comparator's offset, and the fraction of each transfer that has settled by the strobe from the OTA's unity-gain frequency and the feedback factor. Its parameters come from block simulations of the same corner and mismatch sample with the extracted core, never typed in: the ladder bench for the levels of all eight trim codes, the residue gain and the step; ota_open_loop for the gain, the unity-gain frequency and the OTA's offset, which its settling transient in unity feedback gives as the offset bench does; and the comparator bench's offset search. One sample's block simulations and the trim take about 60 CPU seconds.
 
 Three command benches run the model through `model/run_model.py`. convert trims the part, converts one input on transistors with the chosen code and on the model, and prints error_lsb, power_uw and model_diff_lsb, so every DC figure is after trim. linearity converts a ramp of LSB/16 steps across the full scale after trim, and `tools/measure.py` takes the code edges, DNL and INL by the endpoint fit. spectrum converts a coherent full-scale sine of 4,096 samples with 41 cycles (100.1 Hz at 10 kS/s) and takes the SNDR from the signal bin against everything but DC. The sampling noise on Cs1 and the OTA's noise in unity feedback come from `.noise` runs as an estimate, drawn with a fixed seed and stored with each sample.
 
@@ -143,7 +143,7 @@ A conversion run skips the operating point, because the controller drives its re
 
 ## Use
 
-The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, KLayout, Python 3 with the packages of `requirements.txt` (numpy, pytest, gdstk, klayout and matplotlib), and make.
+The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, KLayout, Python 3 with the packages of `requirements.txt` (numpy, pytest, pytest-xdist, gdstk, klayout and matplotlib), and make.
 
 Convert the default input (+3.125 mV) at tt after trim and print the code:
 
