@@ -10,7 +10,7 @@ all: deps gmid rtl gds
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-RTL = rtl/tracyc_digital.sv rtl/tracyc_reset_sync.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv
+RTL = rtl/tracyc_digital.sv rtl/tracyc_reset_sync.sv rtl/tracyc_ctrl.sv rtl/tracyc_schedule.sv rtl/tracyc_ladder_code.sv
 
 build/rtl/tracyc_cosim.vvp: rtl/tracyc_cosim.sv $(RTL)
 	mkdir -p build/rtl

@@ -24,6 +24,7 @@ MODEL_SOURCES = [
     "rtl/tracyc_reset_sync.sv",
     "rtl/tracyc_ctrl.sv",
     "rtl/tracyc_schedule.sv",
+    "rtl/tracyc_ladder_code.sv",
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

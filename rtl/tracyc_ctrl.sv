@@ -31,6 +31,9 @@ module tracyc_ctrl (
   // the reset state is known from the first instant of a simulation.
   localparam logic [Lines-1:0] ResetLines = 22'b1011001100011_100_011_0_10;
 
+  // no bit under trial in cycle 0
+  localparam logic [1:0] ResetTrial = 2'd3;
+
   logic [6:0] count;
   logic [6:0] upcoming;
   logic [2:0] sar;
@@ -42,19 +45,33 @@ module tracyc_ctrl (
 
   assign upcoming = (count == 7'(Cycles - 1)) ? 7'd0 : count + 7'd1;
 
-  // the cycle under way: the bit under trial and its strobe
+  // the next cycle's step
+  logic [1:0] trial_next;
+  logic strobe_next;
+  logic mid_scale_next;
+  logic [12:0] plates_next;
+  logic [1:0] cmfb_next;
+
+  tracyc_schedule step_next (
+      .cycle(upcoming),
+      .trial(trial_next),
+      .strobe(strobe_next),
+      .mid_scale(mid_scale_next),
+      .plates(plates_next),
+      .cmfb(cmfb_next)
+  );
+
+  // The cycle under way keeps the step decoded for it a cycle earlier, so one decoder serves both.
   logic [1:0] trial_now;
   logic strobe_now;
+  logic mid_scale_now;
   logic [2:0] code_now;
-  logic [Lines-1:0] lines_now;
 
-  tracyc_schedule now (
-      .cycle(count),
-      .decided(sar),
+  tracyc_ladder_code ladder_now (
+      .mid_scale(mid_scale_now),
       .trial(trial_now),
-      .strobe(strobe_now),
-      .code(code_now),
-      .lines(lines_now)
+      .decided(sar),
+      .code(code_now)
   );
 
   // decision of the bit under trial, taken while the strobe is high
@@ -64,38 +81,41 @@ module tracyc_ctrl (
   end
 
   // switch states wanted in the next cycle, with the decisions so far and with this cycle's
-  logic [1:0] trial_before, trial_after;
-  logic strobe_before, strobe_after;
   logic [2:0] code_before, code_after;
   logic [Lines-1:0] wanted_before, wanted_after;
 
-  tracyc_schedule next_before (
-      .cycle(upcoming),
+  tracyc_ladder_code ladder_before (
+      .mid_scale(mid_scale_next),
+      .trial(trial_next),
       .decided(sar),
-      .trial(trial_before),
-      .strobe(strobe_before),
-      .code(code_before),
-      .lines(wanted_before)
+      .code(code_before)
   );
 
-  tracyc_schedule next_after (
-      .cycle(upcoming),
+  tracyc_ladder_code ladder_after (
+      .mid_scale(mid_scale_next),
+      .trial(trial_next),
       .decided(sar_next),
-      .trial(trial_after),
-      .strobe(strobe_after),
-      .code(code_after),
-      .lines(wanted_after)
+      .code(code_after)
   );
+
+  assign wanted_before = {plates_next, code_before, ~code_before, strobe_next, cmfb_next};
+  assign wanted_after = {plates_next, code_after, ~code_after, strobe_next, cmfb_next};
 
   // make edges: a switch closes on the rising clock edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count <= '0;
+      trial_now <= ResetTrial;
+      strobe_now <= 1'b0;
+      mid_scale_now <= 1'b1;
       make_lines <= ResetLines;
       dout <= '0;
       valid <= 1'b0;
     end else begin
       count <= upcoming;
+      trial_now <= trial_next;
+      strobe_now <= strobe_next;
+      mid_scale_now <= mid_scale_next;
       make_lines <= wanted_before;
       valid <= (upcoming == 7'd98);
       if (upcoming == 7'd98) dout <= {code_1, 3'd7 - code_2, sar};

@@ -1,10 +1,10 @@
 module tracyc_schedule (
     input  logic [6:0]  cycle,
-    input  logic [2:0]  decided,
     output logic [1:0]  trial,
     output logic        strobe,
-    output logic [2:0]  code,
-    output logic [21:0] lines
+    output logic        mid_scale,
+    output logic [12:0] plates,
+    output logic [1:0]  cmfb
 );
 
   logic sample, transfer_1, search_1, residue_2, reset_2, residue_3, reset_3;
@@ -41,15 +41,10 @@ module tracyc_schedule (
   end
 
   // ladder at mid scale while sampling, resetting and transferring
-  logic mid_scale;
   assign mid_scale = cycle <= 7'd26 || (cycle >= 7'd44 && cycle <= 7'd54) || (cycle >= 7'd75 && cycle <= 7'd85);
-  assign code = mid_scale || trial == 2'd2 ? 3'b100
-              : trial == 2'd1 ? {decided[2], 2'b10}
-              : trial == 2'd0 ? {decided[2:1], 1'b1}
-              : decided;
 
-  // switch states, in the order of the controller's output ports
-  assign lines = {
+  // switch states ahead of the ladder code, in the order of the controller's output ports
+  assign plates = {
     cycle <= 7'd21 || reset_2 || reset_3,
     cycle >= 7'd23,
     sample,
@@ -62,12 +57,10 @@ module tracyc_schedule (
     (cycle >= 7'd48 && cycle <= 7'd69) || cycle >= 7'd79,
     residue_2 || residue_3,
     cycle <= 7'd38 || (cycle >= 7'd48 && cycle <= 7'd69) || cycle >= 7'd79,
-    cycle <= 7'd20 || (cycle >= 7'd44 && cycle <= 7'd45) || (cycle >= 7'd75 && cycle <= 7'd76),
-    code,
-    ~code,
-    strobe,
-    ~cycle[0],
-    cycle[0]
+    cycle <= 7'd20 || (cycle >= 7'd44 && cycle <= 7'd45) || (cycle >= 7'd75 && cycle <= 7'd76)
   };
+
+  // cmfb clocks, one phase a cycle
+  assign cmfb = {~cycle[0], cycle[0]};
 
 endmodule

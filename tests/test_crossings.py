@@ -165,12 +165,13 @@ def test_a_missed_row_is_listed_and_a_pending_row_is_not(tmp_path, monkeypatch):
     assert "| slow_cold_bcs | ota_loop | pm_deg 59.971, cm_pm_deg 94.848 | schematic |" in summary
 
 
-def make_project(root, layout=True):
+def make_project(root, layout=True, include='"signoff/tracyc.limits.toml"'):
     (root / "signoff").mkdir(parents=True)
     (root / "signoff" / "tracyc.limits.toml").write_text(
         '[[corner]]\nname = "tt"\n\n[[corner]]\nname = "slow_cold"\n')
+    (root / "signoff" / "tracyc.modes.toml").write_text('[[corner]]\nname = "sagging"\n')
     (root / "signoff" / "tracyc.toml").write_text(
-        'include = "signoff/tracyc.limits.toml"\n\n[[cell]]\nname = "core"\n'
+        f'include = {include}\n\n[[cell]]\nname = "core"\n'
         'layout = "build/gds/core.gds"\nparasitics = "c"\n')
     if layout:
         (root / "build" / "gds").mkdir(parents=True)
@@ -208,3 +209,12 @@ def test_a_crossing_named_like_a_corner_of_the_specification_fails(tmp_path, mon
     monkeypatch.setattr(crossings, "CROSSINGS", [crossings.Crossing("slow_cold", "ss", 3.0, -40)])
     with pytest.raises(ValueError, match="already used"):
         crossings.write_config(tmp_path)
+
+
+def test_a_crossing_named_like_a_corner_of_any_included_file_fails(tmp_path, monkeypatch):
+    make_project(tmp_path, include='["signoff/tracyc.modes.toml", "signoff/tracyc.limits.toml"]')
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    for name in ["sagging", "slow_cold"]:
+        monkeypatch.setattr(crossings, "CROSSINGS", [crossings.Crossing(name, "ss", 3.0, -40)])
+        with pytest.raises(ValueError, match="already used"):
+            crossings.write_config(tmp_path)

@@ -90,8 +90,9 @@ def freeze_layouts(base, out):
 def write_config(out):
     base = (ROOT / CONFIG).read_text()
     taken = {corner["name"] for corner in tomllib.loads(base).get("corner", [])}
-    limits = tomllib.loads((ROOT / tomllib.loads(base)["include"]).read_text())
-    taken |= {corner["name"] for corner in limits.get("corner", [])}
+    included = tomllib.loads(base)["include"]
+    for name in [included] if isinstance(included, str) else included:
+        taken |= {corner["name"] for corner in tomllib.loads((ROOT / name).read_text()).get("corner", [])}
     clash = [crossing.name for crossing in CROSSINGS if crossing.name in taken]
     if clash:
         raise ValueError(f"crossing names already used by the configuration: {clash}")

@@ -27,7 +27,7 @@ bias --> ota         tracyc_digital (VDDD) --[sg13g2_buf_1]--[level_up]--> every
 | `cells/tracyc.spice` | IP top: analog top, one kit buffer on each control line, controller |
 | `rtl/tracyc_digital.sv` | digital top: reset synchroniser and controller |
 | `rtl/tracyc_reset_sync.sv` | RST_N synchroniser, asynchronous assertion and release on the second rising edge |
-| `rtl/tracyc_ctrl.sv`, `rtl/tracyc_schedule.sv` | controller: cycle count, search registers, DOUT and VALID; switch states of each cycle |
+| `rtl/tracyc_ctrl.sv`, `rtl/tracyc_schedule.sv`, `rtl/tracyc_ladder_code.sv` | controller: cycle count, search registers, DOUT and VALID; switch states of each cycle; ladder code under trial |
 | `rtl/tracyc_cosim.sv` | one-vector wrapper of the digital top for ngspice's d_cosim |
 | `model/tracyc_model.sv` | real-number model of the analog top, run in Icarus beside the controller |
 | `model/run_model.py` | block simulations for the model's parameters, the trim, and the convert, linearity and spectrum jobs |
@@ -139,7 +139,7 @@ A conversion run skips the operating point, because the controller drives its re
 
 ## Sign-off
 
-`signoff` is a tool the project needs; it comes with the machine and is not part of this repository. `signoff run signoff/tracyc.toml` judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `signoff/tracyc.limits.toml` is an unchanged copy of the specification's limits, and `signoff/tracyc.toml` adds the blocks, the benches, the planted faults and the project's own rows.
+`signoff` is a tool the project needs; it comes with the machine and is not part of this repository. `signoff run signoff/tracyc.toml` judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `signoff/tracyc.limits.toml` is an unchanged copy of the specification's limits, and `signoff/tracyc.toml` adds the blocks, the benches, the planted faults and the project's own rows. The own rows on whole conversions after a mode change or under a supply sag stand in `signoff/tracyc.modes.toml`, which `signoff/tracyc.toml` includes ahead of the limits, because signoff starts the runs in the order of the rows and these are the longest.
 
 ## Use
 
