@@ -61,10 +61,9 @@ xdut vdd 0 vddd vrefp vrefn vinp vinn clk rst_n trim2 trim1 trim0
 * everything settles during the 22-cycle sample. XSPICE would tighten trtol to 1 for the bridges,
 * which doubles the time points for no change in the code.
 * KLU left the codes of all 18 conversions of CI as Sparse gave them and moved no strobe voltage by
-* more than 0.1 mV, in a sixth less time. reltol 2e-4 takes a sixth fewer iterations than 1e-4 and
-* again left every code, with no phase-1 strobe voltage moved by more than 0.1 mV; the trapezoidal
-* method, a quarter fewer again, stalls with "timestep too small" where the comparator's latch flips.
-.options method=gear reltol=2e-4 xtrtol=7 klu
+* more than 0.1 mV, in a sixth less time. A looser reltol of 2e-4, or the trapezoidal method, stalls
+* with "timestep too small" where the comparator's latch flips, in CI or at the crossings.
+.options method=gear reltol=1e-4 xtrtol=7 klu
 
 .control
 save dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid input_mv vdd vddd

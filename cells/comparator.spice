@@ -57,13 +57,12 @@ xqb2n nqb q vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xop out qb vddd vddd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xon out qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads of the logic, at the high end of what a hand layout gives
-* With 2 fF the gear integrator stalled where the latch flips in one of the 18 conversions of CI
-* at reltol 2e-4; with 5 fF all 18 complete.
-xwsa sa vss cparasitic c=5f
-xwsb sb vss cparasitic c=5f
-xwq q vss cparasitic c=5f
-xwqb qb vss cparasitic c=5f
+* estimated wire loads of the logic
+* they also keep the latch edges from stalling the gear integrator
+xwsa sa vss cparasitic c=2f
+xwsb sb vss cparasitic c=2f
+xwq q vss cparasitic c=2f
+xwqb qb vss cparasitic c=2f
 
 * power-up state of the set-reset latch
 * the latch also has a balanced solution drawing about 0.16 mA, which an operating point

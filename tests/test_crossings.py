@@ -18,8 +18,10 @@ def make_run(out, crossing, bench, console, run_log=None, core=None):
     folder = out / "runs" / crossing / bench
     (folder / "netlists").mkdir(parents=True, exist_ok=True)
     if run_log is not None:
-        (folder / "spec" / bench / crossing).mkdir(parents=True)
-        (folder / "spec" / bench / crossing / "run.log").write_text(run_log)
+        # the convert command bench keeps its conversion's ngspice log one level down
+        run = folder / "spec" / bench / crossing / ("transistors" if bench == "convert" else "")
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(run_log)
     if core is not None:
         (folder / "netlists" / "core.spice").write_text(core)
 
@@ -165,13 +167,12 @@ def test_a_missed_row_is_listed_and_a_pending_row_is_not(tmp_path, monkeypatch):
     assert "| slow_cold_bcs | ota_loop | pm_deg 59.971, cm_pm_deg 94.848 | schematic |" in summary
 
 
-def make_project(root, layout=True, include='"signoff/tracyc.limits.toml"'):
+def make_project(root, layout=True):
     (root / "signoff").mkdir(parents=True)
     (root / "signoff" / "tracyc.limits.toml").write_text(
         '[[corner]]\nname = "tt"\n\n[[corner]]\nname = "slow_cold"\n')
-    (root / "signoff" / "tracyc.modes.toml").write_text('[[corner]]\nname = "sagging"\n')
     (root / "signoff" / "tracyc.toml").write_text(
-        f'include = {include}\n\n[[cell]]\nname = "core"\n'
+        'include = "signoff/tracyc.limits.toml"\n\n[[cell]]\nname = "core"\n'
         'layout = "build/gds/core.gds"\nparasitics = "c"\n')
     if layout:
         (root / "build" / "gds").mkdir(parents=True)
@@ -211,10 +212,22 @@ def test_a_crossing_named_like_a_corner_of_the_specification_fails(tmp_path, mon
         crossings.write_config(tmp_path)
 
 
-def test_a_crossing_named_like_a_corner_of_any_included_file_fails(tmp_path, monkeypatch):
-    make_project(tmp_path, include='["signoff/tracyc.modes.toml", "signoff/tracyc.limits.toml"]')
-    monkeypatch.setattr(crossings, "ROOT", tmp_path)
-    for name in ["sagging", "slow_cold"]:
-        monkeypatch.setattr(crossings, "CROSSINGS", [crossings.Crossing(name, "ss", 3.0, -40)])
-        with pytest.raises(ValueError, match="already used"):
-            crossings.write_config(tmp_path)
+def test_the_range_ends_beside_a_crossing_are_left_out():
+    text = ("$ signoff sim build/crossings/tracyc.toml ota_open_loop --corner slow_hot\n"
+            "ota_open_loop slow_hot: gain_db=105.53\n"
+            "ota_open_loop slow_hot temp=-40 vdd=3.0: gain_db=108.88\n"
+            "ota_open_loop slow_hot temp=105 vdd=3.6: ngspice: doAnalyses: TRAN:  Timestep too small\n"
+            "row ota_dc_gain, met on the schematic: 105.526 dB (at least 75) at slow_hot\n"
+            "exit 0, wall 91 s\n")
+    result = crossings.parse_console(text, "ota_open_loop", "slow_hot")
+    assert result["failure"] == "" and result["exit"] == 0
+    with pytest.raises(ValueError, match="no result line"):
+        crossings.parse_console(text.replace("ota_open_loop slow_hot: gain_db=105.53\n", ""), "ota_open_loop", "slow_hot")
+
+
+def test_the_runs_of_the_range_ends_are_not_read(tmp_path):
+    settle_run(tmp_path)
+    beside = tmp_path / "runs" / "slow_hot" / "settle" / "spec" / "settle" / "slow_hot_temp_-40_vdd_3.6"
+    beside.mkdir(parents=True)
+    (beside / "run.log").write_text("error_mv = 7\n")
+    assert crossings.read_run(tmp_path, "slow_hot", "settle")["figures"] == [("error_mv", 0.1), ("error_mv", 0.2)]

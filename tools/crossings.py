@@ -90,9 +90,8 @@ def freeze_layouts(base, out):
 def write_config(out):
     base = (ROOT / CONFIG).read_text()
     taken = {corner["name"] for corner in tomllib.loads(base).get("corner", [])}
-    included = tomllib.loads(base)["include"]
-    for name in [included] if isinstance(included, str) else included:
-        taken |= {corner["name"] for corner in tomllib.loads((ROOT / name).read_text()).get("corner", [])}
+    limits = tomllib.loads((ROOT / tomllib.loads(base)["include"]).read_text())
+    taken |= {corner["name"] for corner in limits.get("corner", [])}
     clash = [crossing.name for crossing in CROSSINGS if crossing.name in taken]
     if clash:
         raise ValueError(f"crossing names already used by the configuration: {clash}")
@@ -144,6 +143,13 @@ EXIT = re.compile(r"^exit (-?\d+), wall (\d+) s$")
 MET = re.compile(r"^\w+, met ")
 
 
+def own_conditions(parameters):
+    """False for a run of a row that sets its own temperature or supply, such as the range ends,
+    which signoff also runs at a crossing but which leave the crossing's conditions."""
+    names = {word.split("=")[0] for word in parameters.split()}
+    return not names & {"temp", "vdd"}
+
+
 def parse_console(text, bench, corner):
     """Read what signoff sim printed for one run: its failure if any, its row verdicts and its exit."""
     result = {"rows": [], "failure": "", "exit": None, "wall_s": None}
@@ -151,15 +157,15 @@ def parse_console(text, bench, corner):
     if not lines or not lines[0].startswith("$ signoff sim "):
         raise ValueError(f"{bench} at {corner}: the log does not start with its command")
     found = False
-    head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: \S+=\S+)*: (.*)$")
+    head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)$")
     for line in lines[1:]:
         match = head.match(line)
-        if match:
+        if match and own_conditions(match.group(1)):
             if found:
                 raise ValueError(f"{bench} at {corner}: two result lines")
             found = True
-            if FAILURE.search(match.group(1)):
-                result["failure"] = match.group(1)
+            if FAILURE.search(match.group(2)):
+                result["failure"] = match.group(2)
         elif line.startswith("row "):
             result["rows"].append(line[4:])
         elif EXIT.match(line):
@@ -205,7 +211,10 @@ def read_run(out, crossing, bench):
         raise ValueError(f"{bench} at {crossing}: no log at {log}")
     result = parse_console(log.read_text(), bench, crossing)
     folder = out / "runs" / crossing / bench
-    run_logs = sorted((folder / "spec" / bench).glob(f"{crossing}*/run.log"))
+    # the convert command bench keeps the ngspice log of its conversion on transistors one level down
+    pattern = f"{crossing}*/transistors/run.log" if bench == "convert" else f"{crossing}*/run.log"
+    run_logs = sorted(path for path in (folder / "spec" / bench).glob(pattern)
+                      if not re.search(r"_(temp|vdd)_", path.relative_to(folder / "spec" / bench).parts[0][len(crossing):]))
     if len(run_logs) > 1 or (not run_logs and not result["failure"]):
         raise ValueError(f"{bench} at {crossing}: {len(run_logs)} ngspice logs in {folder}")
     result["figures"] = parse_figures(run_logs[0].read_text(errors="replace"), bench) if run_logs else []

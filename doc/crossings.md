@@ -25,9 +25,9 @@ The eight benches are ota_open_loop, ota_loop, comparator, bias_startup, level_u
 
     signoff sim build/crossings/tracyc.toml BENCH --corner CROSSING -j 1 --samples 0 --out build/crossings/runs/CROSSING/BENCH
 
-and the conversion adds `--at vin_mv=-403.125`. The script runs three at a time and starts the conversions last. `--samples 0` leaves out the comparator's sampled row, so the comparator runs once without mismatch. What each run printed is in `build/crossings/logs/CROSSING.BENCH.log`. The script collects the bench figures from each run's ngspice log into `build/crossings/figures.csv`, and the figures, the source and every row that signoff judged short of its limit into `build/crossings/summary.md`. `make crossings` exits non-zero when a run printed no figure or signoff judged a row short of its limit, rows already in the pending list aside, and when a log is missing or unreadable. `python3 tools/crossings.py collect` collects again without running anything.
+and the conversion adds `--at vin_mv=-403.125`. The script runs three at a time, or as many as `--jobs` gives, and starts the conversions last. `--samples 0` leaves out the comparator's sampled row, so the comparator runs once without mismatch. What each run printed is in `build/crossings/logs/CROSSING.BENCH.log`. The script collects the bench figures from each run's ngspice log into `build/crossings/figures.csv`, and the figures, the source and every row that signoff judged short of its limit into `build/crossings/summary.md`. `make crossings` exits non-zero when a run printed no figure or signoff judged a row short of its limit, rows already in the pending list aside, and when a log is missing or unreadable. `python3 tools/crossings.py collect` collects again without running anything.
 
-The run recorded below took 2468 s of wall time on three cores. It simulated the core layout with SHA-256 c10b1862493f9adfdf933df5baf565616b8221a50ad0fb275b950d9f0cd938f3 and the OTA with the Miller network described under Failures.
+The figures below come from `tools/crossings.py run --jobs 8` on the core layout with SHA-256 60813c3efd70f0853ea2d7bece2d04abad0c4dd24427ff49a3e67aef176802bf. The convert bench and the comparator changed while it ran, so the conversions, the comparator and the settling runs were repeated with the same commands once both had their present form; the other benches hold neither. `python3 tools/crossings.py collect` then read every log.
 
 ## Limits for comparison
 
@@ -64,7 +64,7 @@ The ladder, settle and convert benches simulate the extracted core (capacitance 
 | slow_cold_bcs | 108.9 | 68.0 | 94.7 | 4.09 |
 | fast_hot_wcs | 105.2 | 83.5 | 95.5 | 3.00 |
 
-The crossing frequency is the ota_loop bench's information line, not a figure. At slow_hot it is below the 2.5 MHz design target, as it was before the Miller network changed (2.44 MHz). The settling at the same crossing is 0.03 mV against the 1 mV row.
+The crossing frequency is the ota_loop bench's information line, not a figure. At slow_hot it is below the 2.5 MHz design target, as it was before the Miller network changed (2.44 MHz). The settling at the same crossing is 0.04 mV against the 1 mV row.
 
 ### Comparator and bias (schematic)
 
@@ -97,18 +97,15 @@ Without mismatch the comparator's offset is the midpoint of its 10 uV search bra
 
 | crossing | ladder gain | ladder step_v | width error at trim 4 (LSB) | best width error (LSB) | settle error_mv (residue near zero, near full scale) | code | error_lsb | power_uw |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | 7.9908 | 1.5997 | +0.21 | 0.09 | 0.032, 0.030 | 191 | 0 | 48.3 |
-| fast_hot_low_supply | 7.9908 | 1.5997 | +0.32 | 0.03 | 0.013, 0.012 | 192 | 1 | 54.5 |
-| fast_cold | 7.9908 | 1.5997 | +0.34 | 0.02 | 0.002, 0.005 | 192 | 1 | 42.2 |
-| sf_typical | 7.9908 | 1.5997 | +0.34 | 0.02 | 0.003, 0.004 | 192 | 1 | 47.3 |
-| fs_typical | 7.9908 | 1.5997 | +0.34 | 0.02 | 0.009, 0.012 | 192 | 1 | 43.8 |
-| slow_cold_bcs | 7.9898 | 1.5996 | +0.50 | 0.01 | 0.003, 0.002 | 192 | 1 | 29.9 |
-| fast_hot_wcs | 7.9916 | 1.5997 | -0.01 | 0.01 | 0.028, 0.045 | 191 | 0 | 65.2 |
+| slow_hot | 7.9907 | 1.5997 | +0.13 | 0.13 | 0.031, 0.037 | 191 | 0 | 48.3 |
+| fast_hot_low_supply | 7.9907 | 1.5997 | +0.24 | 0.11 | 0.006, 0.014 | 191 | 0 | 54.5 |
+| fast_cold | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.000, 0.000 | 191 | 0 | 42.2 |
+| sf_typical | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.000, 0.003 | 191 | 0 | 47.3 |
+| fs_typical | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.006, 0.007 | 191 | 0 | 43.8 |
+| slow_cold_bcs | 7.9897 | 1.5996 | +0.39 | 0.10 | 0.005, 0.008 | 191 | 0 | 29.9 |
+| fast_hot_wcs | 7.9915 | 1.5997 | -0.06 | 0.06 | 0.006, 0.036 | 191 | 0 | 65.2 |
 
-Every conversion runs at the mid trim code 4, so its error is before trim. At tt the same core gives code 192 and a width error of +0.34 LSB at trim 4, so the 1 LSB at five crossings belongs to the untrimmed core and not to the crossings. The tt runs were
-
-    signoff sim build/crossings/tracyc.toml convert --corner tt -j 1 --samples 0 --at vin_mv=-403.125 --out build/crossings/reference/tt_convert
-    signoff sim build/crossings/tracyc.toml ladder --corner tt -j 1 --samples 0 --out build/crossings/reference/tt_ladder
+The width errors of the ladder are before trim, at the mid trim code 4. Each conversion is trimmed first, as in CI: the procedure picked code 3 at five crossings, code 2 at slow_cold_bcs and code 4 at fast_hot_wcs, and every conversion gave the ideal code 191.
 
 ## Failures
 

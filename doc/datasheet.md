@@ -56,7 +56,7 @@ VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V,
 | OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
 | OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
 | CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
-| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.010 mV | 0.082 mV | slow_cold | schematic, core extracted |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.008 mV | 0.083 mV | slow_cold | schematic, core extracted |
 | comparator offset, sigma of 30 samples | at most 2 mV | 0.649 mV | | tt | schematic |
 | OTA offset, sigma of 30 samples | at most 0.35 mV | 0.421 mV (unmet) | | tt | schematic |
 | bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
@@ -112,7 +112,7 @@ The settling of the gain-of-8 transfer with a full-scale residue at tt, from the
 
 ## Layout
 
-The drawn capacitor core measures 263.0 um by 211.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 475 standard cells (fill aside) of 7,188.7 um2 on a die of 159.84 um by 159.84 um, with a setup slack of 9.379 ns and a hold slack of 0.103 ns over the slow and fast Liberty corners.
+The drawn capacitor core measures 263.0 um by 211.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 493 standard cells (fill aside) of 7,430.0 um2 on a die of 161.75 um by 161.75 um, with a setup slack of 9.382 ns and a hold slack of 0.099 ns over the slow and fast Liberty corners.
 
 ![core layout](core_layout.png)
 
