@@ -133,7 +133,7 @@ Without mismatch, the linearity bench of the same run gives a DNL of 0.252, 0.31
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the last CI job before the convert bench returned to reltol 1e-4, which the design notes give, a conversion on the schematic with the core extracted took 4.0 to 4.5 CPU minutes (ngspice 45, one thread, gear method with KLU) and the job 29.3 minutes of wall time on 8 cores. At reltol 1e-4 a conversion takes about a fifth longer. The project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale ends the job.
+In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 4.7 to 5.1 CPU minutes (ngspice 45, one thread, gear method with KLU), and its model parameters and trim 0.8 to 1 CPU minute more. The job took 33.4 minutes of wall time and 226 CPU minutes on 8 cores, over the project's budget of 30 minutes, and the pending list carries it. The project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale, 10.8 minutes long, ends the job.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 
