@@ -58,12 +58,16 @@ xdut vdd 0 vddd vrefp vrefn vinp vinn clk rst_n trim2 trim1 trim0
 * The controller drives its reset state only after time zero, so at an operating point every switch
 * would be open and node A, the ladder and the CMFB would float. The run therefore starts from zero
 * charge on every node with the supplies up and RST_N low (uic); the bias starts within 2.5 us and
-* everything settles during the 22-cycle sample. XSPICE would tighten trtol to 1 for the bridges,
-* which doubles the time points for no change in the code.
+* everything settles during the 22-cycle sample.
+* XSPICE tightens trtol to 1 where bridges are present. A truncation tolerance of 50 lets the step
+* grow along the flat stretches between edges: against 7 it halves the time points, and over the
+* 18 conversions of CI it moved no code and no strobe voltage by more than 0.13 mV input-referred.
+* At 100 the slow_cold conversion of -403.125 mV stopped with "timestep too small" 8.7 ns into
+* its start-up.
 * KLU left the codes of all 18 conversions of CI as Sparse gave them and moved no strobe voltage by
 * more than 0.1 mV, in a sixth less time. A looser reltol of 2e-4, or the trapezoidal method, stalls
 * with "timestep too small" where the comparator's latch flips, in CI or at the crossings.
-.options method=gear reltol=1e-4 xtrtol=7 klu
+.options method=gear reltol=1e-4 xtrtol=50 klu
 
 .control
 save dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid input_mv vdd vddd
