@@ -111,7 +111,7 @@ Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`m
 | ota_dc_gain | at least 75 dB | 105.2 dB | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
 | ota_phase_margin | at least 60 deg | 73.2 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
 | cmfb_phase_margin | at least 60 deg | 93.7 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| residue_settling | at most 1 mV | 0.083 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| residue_settling | at most 1 mV | 0.084 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | comparator_offset_sigma | at most 2 mV | 0.649 mV, sigma of 30 samples | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
 | bias_startup | at most 20 us | 2.46 us | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
 | dnl | at most 0.6 LSB | 0.747 LSB, 59 of 60 samples met; unmet, in the pending list | tt sample 16 | model | CI, `signoff run signoff/tracyc.toml` |
@@ -133,7 +133,7 @@ Without mismatch, the linearity bench of the same run gives a DNL of 0.252, 0.31
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 4.7 to 5.1 CPU minutes (ngspice 45, one thread, gear method with KLU), and its model parameters and trim 0.8 to 1 CPU minute more. The job took 33.4 minutes of wall time and 226 CPU minutes on 8 cores, over the project's budget of 30 minutes, and the pending list carries it. The project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale, 10.8 minutes long, ends the job.
+In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 2.5 to 3.0 CPU minutes (ngspice 45, one thread, gear method with KLU and a truncation tolerance of 50), and its model parameters and trim 0.8 to 0.9 CPU minutes more. The job took 24.3 minutes of wall time on 8 cores against the project's budget of 30 minutes, and the specification's rows and the project's own took 173 CPU minutes in their runs. The project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale, 5.8 minutes long, ends the job.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

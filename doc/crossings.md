@@ -27,7 +27,7 @@ The eight benches are ota_open_loop, ota_loop, comparator, bias_startup, level_u
 
 and the conversion adds `--at vin_mv=-403.125`. The script runs three at a time, or as many as `--jobs` gives, and starts the conversions last. `--samples 0` leaves out the comparator's sampled row, so the comparator runs once without mismatch. What each run printed is in `build/crossings/logs/CROSSING.BENCH.log`. The script collects the bench figures from each run's ngspice log into `build/crossings/figures.csv`, and the figures, the source and every row that signoff judged short of its limit into `build/crossings/summary.md`. `make crossings` exits non-zero when a run printed no figure or signoff judged a row short of its limit, rows already in the pending list aside, and when a log is missing or unreadable. `python3 tools/crossings.py collect` collects again without running anything.
 
-The figures below come from `tools/crossings.py run --jobs 8` on the core layout with SHA-256 60813c3efd70f0853ea2d7bece2d04abad0c4dd24427ff49a3e67aef176802bf. The convert bench and the comparator changed while it ran, so the conversions, the comparator and the settling runs were repeated with the same commands once both had their present form; the other benches hold neither. `python3 tools/crossings.py collect` then read every log.
+The figures below come from `tools/crossings.py run --jobs 8` on the core layout with SHA-256 60813c3efd70f0853ea2d7bece2d04abad0c4dd24427ff49a3e67aef176802bf. The convert bench and the comparator changed while it ran, so the conversions, the comparator and the settling runs were repeated with the same commands once both had their present form; the other benches hold neither. `python3 tools/crossings.py collect` then read every log. When the convert bench's truncation tolerance rose from 7 to 50, `make crossings` ran every bench again on the same layout file; the conversion columns below come from that run, which gave code 191 at every crossing again and moved no power by more than 0.1 uW; its other figures were not compared.
 
 ## Limits for comparison
 
@@ -98,12 +98,12 @@ Without mismatch the comparator's offset is the midpoint of its 10 uV search bra
 | crossing | ladder gain | ladder step_v | width error at trim 4 (LSB) | best width error (LSB) | settle error_mv (residue near zero, near full scale) | code | error_lsb | power_uw |
 |---|---|---|---|---|---|---|---|---|
 | slow_hot | 7.9907 | 1.5997 | +0.13 | 0.13 | 0.031, 0.037 | 191 | 0 | 48.3 |
-| fast_hot_low_supply | 7.9907 | 1.5997 | +0.24 | 0.11 | 0.006, 0.014 | 191 | 0 | 54.5 |
-| fast_cold | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.000, 0.000 | 191 | 0 | 42.2 |
+| fast_hot_low_supply | 7.9907 | 1.5997 | +0.24 | 0.11 | 0.006, 0.014 | 191 | 0 | 54.6 |
+| fast_cold | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.000, 0.000 | 191 | 0 | 42.3 |
 | sf_typical | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.000, 0.003 | 191 | 0 | 47.3 |
 | fs_typical | 7.9907 | 1.5997 | +0.26 | 0.10 | 0.006, 0.007 | 191 | 0 | 43.8 |
 | slow_cold_bcs | 7.9897 | 1.5996 | +0.39 | 0.10 | 0.005, 0.008 | 191 | 0 | 29.9 |
-| fast_hot_wcs | 7.9915 | 1.5997 | -0.06 | 0.06 | 0.006, 0.036 | 191 | 0 | 65.2 |
+| fast_hot_wcs | 7.9915 | 1.5997 | -0.06 | 0.06 | 0.006, 0.036 | 191 | 0 | 65.3 |
 
 The width errors of the ladder are before trim, at the mid trim code 4. Each conversion is trimmed first, as in CI: the procedure picked code 3 at five crossings, code 2 at slow_cold_bcs and code 4 at fast_hot_wcs, and every conversion gave the ideal code 191.
 

@@ -56,7 +56,7 @@ VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V,
 | OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
 | OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
 | CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
-| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.008 mV | 0.083 mV | slow_cold | schematic, core extracted |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.007 mV | 0.084 mV | slow_cold | schematic, core extracted |
 | comparator offset, sigma of 30 samples | at most 2 mV | 0.649 mV | | tt | schematic |
 | OTA offset, sigma of 30 samples | at most 0.35 mV | 0.421 mV (unmet) | | tt | schematic |
 | bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
@@ -118,6 +118,6 @@ The drawn capacitor core measures 263.0 um by 211.2 um (`make gds`). The control
 
 ## Known limits
 
-- **DNL.** The worst of the 60 mismatch samples reads 0.747 LSB against 0.6 LSB (tt sample 16), and 59 samples meet the row. A termination trim moves the step from code 1 to 2 about 1.5 times as much as code 255, so one trim code can leave about 0.3 LSB on codes 127 and 383, and a sample's offsets can tip the trim to the neighbouring code. A finer trim or a second trim on S1 would meet the row.
-- **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. The input pair large enough for the budget costs phase margin and node-A capacitance and waits for a re-tuned compensation.
+- **DNL.** The worst of the 60 mismatch samples reads 0.747 LSB against 0.6 LSB (tt sample 16), and 59 samples meet the row. A termination trim moves the step from code 1 to 2 about 1.5 times as much as code 255, so one trim code can leave about 0.3 LSB on codes 127 and 383, and a sample's offsets can tip the trim to the neighbouring code. With the specified 3-bit termination trim and the plan's unit size the worst of 60 samples is expected near 0.7 LSB, so the row stands unmet at its best figure.
+- **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. A longer input pair with larger loads and Miller capacitors gives 0.300 mV on the schematic, but it waits until the conversion benches run with it without stalling.
 - **Corners.** The rows are judged at the three corners above. The crossings of the specification's ranges are run outside CI, and one of them, ss transistors with bcs passives at -40 C and 3.0 V, has no corner of its own in CI.

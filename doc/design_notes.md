@@ -13,7 +13,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **At fast_hot every conversion stopped with "timestep too small" 8.8 ns after the clock edge that follows the first strobe.** The output bridges of the co-simulation drove the kit buffers with 0.2 ns edges, and the gear integration failed there with a 10 ns and with a 50 ns step limit, with `maxord=2`, `rshunt`, a looser `abstol` and a larger `gmin`. With 1 ns bridge edges the conversion completes; the kit buffer sharpens the edge again before the level shifter.
 - **With one S2 unit left out of the core, the trim procedure stopped the linearity run instead of failing its row.** Its ramp covered only +/-20 mV around mid scale, and the faulty part moved code 255 out of it, so no edge was found. The procedure now finds each edge on a ramp of one LSB steps across +/-400 mV and reads it on a fine ramp of LSB/32 steps across that interval, which takes fewer conversions than the old ramp and picks the same codes.
 - **A crossings test began to fail once the model was built.** It expected the model_agreement row to be pending and read the project's own pending list, which no longer held it. The test now gives the crossings script a pending list of its own.
-- **The CI job took 36 to 47 minutes of wall time against the project's budget of 30.** About 250 CPU minutes went mostly to the 18 conversions on transistors, where ngspice spends four fifths of the time evaluating the PSP devices of some 480 transistors, and to the 63 linearity runs, a third of which was the model's ramp in Icarus. The project's own rows on whole conversions also started only after the specification's, so a two-conversion run of 11 minutes ended the job alone. The fixes kept: KLU in the converter, settling and ladder runs (a sixth less time; over the 18 conversions no code moved and no strobe voltage by more than 0.1 mV); the model's OTA offset from the open-loop bench, whose settling transient runs in unity feedback as the offset bench does (the two agree within 0.1 uV); one schedule decoder in the controller in place of three, the cycle under way keeping in four registers the step decoded for it a cycle earlier, which halves a model run in Icarus and takes the routed controller from 475 to 493 cells (an Icarus bench found the outputs of the old and the new controller equal after each of 2,000,000 clock edges with random decisions and 118 random resets); and the ladder bench in place of a linearity run for the planted S2 fault. Two changes were dropped. reltol 2e-4 took a sixth fewer iterations; with 2 fF on the comparator's latch nodes one conversion in 18 stopped with "timestep too small" where the latch flips, and with 5 fF all 18 converted but the conversion at the slow_cold_bcs crossing stopped in the same way. The trapezoidal method took a quarter fewer iterations again and stopped in the same way with either load. A file of the own conversion rows included ahead of the limits did not move their runs forward, because signoff still started the specification's rows first. With reltol 2e-4 and 5 fF the CI job took 29.3 minutes (204 CPU minutes); with the kept fixes alone it takes 33.4 minutes (226 CPU minutes), still over the budget.
+- **The CI job took 36 to 47 minutes of wall time against the project's budget of 30.** About 250 CPU minutes went mostly to the 18 conversions on transistors, where ngspice spends four fifths of the time evaluating the PSP devices of some 480 transistors, and to the 63 linearity runs, a third of which was the model's ramp in Icarus. The project's own rows on whole conversions also started only after the specification's, so a two-conversion run of 11 minutes ended the job alone. The fixes kept: KLU in the converter, settling and ladder runs (a sixth less time; over the 18 conversions no code moved and no strobe voltage by more than 0.1 mV); the model's OTA offset from the open-loop bench, whose settling transient runs in unity feedback as the offset bench does (the two agree within 0.1 uV); one schedule decoder in the controller in place of three, the cycle under way keeping in four registers the step decoded for it a cycle earlier, which halves a model run in Icarus and takes the routed controller from 475 to 493 cells (an Icarus bench found the outputs of the old and the new controller equal after each of 2,000,000 clock edges with random decisions and 118 random resets); and the ladder bench in place of a linearity run for the planted S2 fault. Two changes were dropped. reltol 2e-4 took a sixth fewer iterations; with 2 fF on the comparator's latch nodes one conversion in 18 stopped with "timestep too small" where the latch flips, and with 5 fF all 18 converted but the conversion at the slow_cold_bcs crossing stopped in the same way. The trapezoidal method took a quarter fewer iterations again and stopped in the same way with either load. A file of the own conversion rows included ahead of the limits did not move their runs forward, because signoff still started the specification's rows first. With reltol 2e-4 and 5 fF the CI job took 29.3 minutes (204 CPU minutes); with the kept fixes alone it took 33.4 minutes (226 CPU minutes), still over the budget. The last fix is the converter's truncation tolerance. XSPICE tightens trtol to 1 where bridges are present, and the bench had set it back to the default of 7; at 50 a conversion takes half the time points, and over the 18 conversions of CI no code moved and no strobe voltage by more than 0.13 mV input-referred. At 100 the slow_cold conversion of -403.125 mV stopped with "timestep too small" 8.7 ns into its start-up, so the bench keeps 50, at which the 18 conversions of CI and the seven of `make crossings` all finish. A conversion then takes 2.5 to 3.0 CPU minutes, and the CI job on a clean clone took 24.3 minutes of wall time; the two-conversion run, which started 16.8 minutes after the first conversion and took 5.8 minutes, still ends it.
 
 ## Capacitor core
 
@@ -24,7 +24,9 @@ Failures met while building tracyc, each with its cause and the fix that was kep
   2. S2 at 12.48 um to bring bit 1 up to half of bit 2, and bit 2 at 12.52 um so that the trim stays near the middle of its range: 0.252, 0.314 and 0.189 LSB at tt, slow_cold and fast_hot without mismatch, and 0.747 LSB worst over the 60 samples (tt sample 16), with 59 samples met. This core is kept.
   3. The sizes around it on the ladder bench at tt: bit 2 at 12.51 um with S2 at 12.47 um, and with one S2 unit at 12.47 um and the other at 12.48 um. A 10 nm change of one S2 unit moved the step from code 1 to 2 by 0.46 LSB, because the units' fringe to their wires changes with the plate edge, so no size holds that step within the 0.1 LSB that the trim's residue leaves room for. Sizes off the 10 nm grid break the array's wiring, as one at 12.475 um did.
 
-  The cause lies in the trim. A termination trim changes the load on n0, and in a C-2C ladder the ratio of bit 1 to bit 0 is one plus that load over S1. One trim code moves code 255 by 0.35 LSB, bit 0 by 0.45 LSB and the step from code 1 to 2 by 0.54 LSB. The code that sets code 255 within half a step can therefore leave 0.28 LSB on codes 127 and 383. In a mismatch sample the comparator's and the OTA's offsets also enter the width of code 255, so the procedure picks the neighbouring code for some samples, which adds a whole 0.54 LSB step; tt sample 16 took code 4 where its ladder alone wanted code 3. A trim with steps of about 0.15 LSB, or a second trim on S1, would meet the row. The smallest MIM capacitor the rules allow already sets the trim's step on n0, so either needs a series trim network on n0 or S1, a new layout of the trim and its extraction.
+  The cause lies in the trim. A termination trim changes the load on n0, and in a C-2C ladder the ratio of bit 1 to bit 0 is one plus that load over S1. One trim code moves code 255 by 0.35 LSB, bit 0 by 0.45 LSB and the step from code 1 to 2 by 0.54 LSB. The code that sets code 255 within half a step can therefore leave 0.28 LSB on codes 127 and 383. In a mismatch sample the comparator's and the OTA's offsets also enter the width of code 255, so the procedure picks the neighbouring code for some samples, which adds a whole 0.54 LSB step; tt sample 16 took code 4 where its ladder alone wanted code 3. A trim with steps of about 0.15 LSB, or a second trim on S1, would meet the row, but the specification sets a 3-bit trim of the termination alone, and eight steps of 0.15 LSB span 1.05 LSB against the 1.7 to 1.9 LSB over which the eight codes move the width of codes 255 and 256 at each corner, which the corners' spread and three sigma of mismatch need.
+
+  The 60 samples of the CI job's linearity runs show the limit. At the seven codes below the phase-1 thresholds (63 to 447) the DNL spreads with a sigma of 0.19 to 0.27 LSB about means within 0.07 LSB of zero. The trim leaves the width of code 255 anywhere within half of its 0.35 LSB step, which alone puts an even spread of 0.54 LSB, a sigma of 0.16 LSB, on codes 127 and 383, whose sigmas are the largest at 0.24 and 0.27 LSB. The decision offset, 0.77 mV sigma of the OTA and the comparator together, adds 0.12 LSB sigma at all seven codes, and the ladder's own mismatch the rest. The worst of seven such codes over 60 samples lands near 2.7 sigma, 0.65 to 0.75 LSB, against the row's 0.6 LSB, and tt sample 16 is that case. With the specified trim and the plan's unit size the row is out of reach; a smaller decision offset, as the set-aside OTA resize would give (0.30 mV), lowers the worst by only about 0.02 LSB.
 
 ## Core layout
 
