@@ -133,7 +133,7 @@ Without mismatch, the linearity bench of the same run gives a DNL of 0.252, 0.31
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 2.5 to 3.0 CPU minutes (ngspice 45, one thread, gear method with KLU and a truncation tolerance of 50), and its model parameters and trim 0.8 to 0.9 CPU minutes more. The job took 24.3 minutes of wall time on 8 cores against the project's budget of 30 minutes, and the specification's rows and the project's own took 173 CPU minutes in their runs. The project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale, 5.8 minutes long, ends the job.
+In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 2.5 to 3.0 CPU minutes (ngspice 45, one thread, gear method with KLU and a truncation tolerance of 50), and its model parameters and trim 0.8 to 0.9 CPU minutes more. Two jobs on clean clones took 24.3 and 27.4 minutes of wall time on 8 cores against the project's budget of 30 minutes, with the same figures; the specification's rows and the project's own took 173 CPU minutes in the runs of the first. The project's own rows start only after the specification's, so the two-conversion run of dc_error_after_full_scale, 5.8 minutes long, ends the job.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

@@ -118,6 +118,6 @@ The drawn capacitor core measures 263.0 um by 211.2 um (`make gds`). The control
 
 ## Known limits
 
-- **DNL.** The worst of the 60 mismatch samples reads 0.747 LSB against 0.6 LSB (tt sample 16), and 59 samples meet the row. A termination trim moves the step from code 1 to 2 about 1.5 times as much as code 255, so one trim code can leave about 0.3 LSB on codes 127 and 383, and a sample's offsets can tip the trim to the neighbouring code. With the specified 3-bit termination trim and the plan's unit size the worst of 60 samples is expected near 0.7 LSB, so the row stands unmet at its best figure.
-- **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. A longer input pair with larger loads and Miller capacitors gives 0.300 mV on the schematic, but it waits until the conversion benches run with it without stalling.
+- **DNL.** The worst of the 60 mismatch samples reads 0.747 LSB against 0.6 LSB (tt sample 16), and 59 samples meet the row. A termination trim moves the step from code 1 to 2 about 1.5 times as much as code 255, so one trim code can leave about 0.3 LSB on codes 127 and 383, and a sample's offsets can tip the trim to the neighbouring code. Over the 60 samples of the CI job's linearity runs (model) the seven codes below the phase-1 thresholds spread with a sigma of 0.19 to 0.27 LSB, so with the specified 3-bit termination trim and the plan's unit size the worst of 60 samples is expected near 0.7 LSB, and the row stands unmet at its best figure.
+- **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. A longer input pair with larger loads and Miller capacitors gives 0.300 mV on the schematic (`signoff sim signoff/tracyc.toml ota_offset --corner tt` on that netlist, outside CI; design notes, OTA), but it waits until the conversion benches run with it without stalling.
 - **Corners.** The rows are judged at the three corners above. The crossings of the specification's ranges are run outside CI, and one of them, ss transistors with bcs passives at -40 C and 3.0 V, has no corner of its own in CI.

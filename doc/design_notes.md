@@ -13,7 +13,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **At fast_hot every conversion stopped with "timestep too small" 8.8 ns after the clock edge that follows the first strobe.** The output bridges of the co-simulation drove the kit buffers with 0.2 ns edges, and the gear integration failed there with a 10 ns and with a 50 ns step limit, with `maxord=2`, `rshunt`, a looser `abstol` and a larger `gmin`. With 1 ns bridge edges the conversion completes; the kit buffer sharpens the edge again before the level shifter.
 - **With one S2 unit left out of the core, the trim procedure stopped the linearity run instead of failing its row.** Its ramp covered only +/-20 mV around mid scale, and the faulty part moved code 255 out of it, so no edge was found. The procedure now finds each edge on a ramp of one LSB steps across +/-400 mV and reads it on a fine ramp of LSB/32 steps across that interval, which takes fewer conversions than the old ramp and picks the same codes.
 - **A crossings test began to fail once the model was built.** It expected the model_agreement row to be pending and read the project's own pending list, which no longer held it. The test now gives the crossings script a pending list of its own.
-- **The CI job took 36 to 47 minutes of wall time against the project's budget of 30.** About 250 CPU minutes went mostly to the 18 conversions on transistors, where ngspice spends four fifths of the time evaluating the PSP devices of some 480 transistors, and to the 63 linearity runs, a third of which was the model's ramp in Icarus. The project's own rows on whole conversions also started only after the specification's, so a two-conversion run of 11 minutes ended the job alone. The fixes kept: KLU in the converter, settling and ladder runs (a sixth less time; over the 18 conversions no code moved and no strobe voltage by more than 0.1 mV); the model's OTA offset from the open-loop bench, whose settling transient runs in unity feedback as the offset bench does (the two agree within 0.1 uV); one schedule decoder in the controller in place of three, the cycle under way keeping in four registers the step decoded for it a cycle earlier, which halves a model run in Icarus and takes the routed controller from 475 to 493 cells (an Icarus bench found the outputs of the old and the new controller equal after each of 2,000,000 clock edges with random decisions and 118 random resets); and the ladder bench in place of a linearity run for the planted S2 fault. Two changes were dropped. reltol 2e-4 took a sixth fewer iterations; with 2 fF on the comparator's latch nodes one conversion in 18 stopped with "timestep too small" where the latch flips, and with 5 fF all 18 converted but the conversion at the slow_cold_bcs crossing stopped in the same way. The trapezoidal method took a quarter fewer iterations again and stopped in the same way with either load. A file of the own conversion rows included ahead of the limits did not move their runs forward, because signoff still started the specification's rows first. With reltol 2e-4 and 5 fF the CI job took 29.3 minutes (204 CPU minutes); with the kept fixes alone it took 33.4 minutes (226 CPU minutes), still over the budget. The last fix is the converter's truncation tolerance. XSPICE tightens trtol to 1 where bridges are present, and the bench had set it back to the default of 7; at 50 a conversion takes half the time points, and over the 18 conversions of CI no code moved and no strobe voltage by more than 0.13 mV input-referred. At 100 the slow_cold conversion of -403.125 mV stopped with "timestep too small" 8.7 ns into its start-up, so the bench keeps 50, at which the 18 conversions of CI and the seven of `make crossings` all finish. A conversion then takes 2.5 to 3.0 CPU minutes, and the CI job on a clean clone took 24.3 minutes of wall time; the two-conversion run, which started 16.8 minutes after the first conversion and took 5.8 minutes, still ends it.
+- **The CI job took 36 to 47 minutes of wall time against the project's budget of 30.** About 250 CPU minutes went mostly to the 18 conversions on transistors, where ngspice spends four fifths of the time evaluating the PSP devices of some 480 transistors, and to the 63 linearity runs, a third of which was the model's ramp in Icarus. The project's own rows on whole conversions also started only after the specification's, so a two-conversion run of 11 minutes ended the job alone. The fixes kept: KLU in the converter, settling and ladder runs (a sixth less time; over the 18 conversions no code moved and no strobe voltage by more than 0.1 mV); the model's OTA offset from the open-loop bench, whose settling transient runs in unity feedback as the offset bench does (the two agree within 0.1 uV); one schedule decoder in the controller in place of three, the cycle under way keeping in four registers the step decoded for it a cycle earlier, which halves a model run in Icarus and takes the routed controller from 475 to 493 cells (an Icarus bench found the outputs of the old and the new controller equal after each of 2,000,000 clock edges with random decisions and 118 random resets); and the ladder bench in place of a linearity run for the planted S2 fault. Two changes were dropped. reltol 2e-4 took a sixth fewer iterations; with 2 fF on the comparator's latch nodes one conversion in 18 stopped with "timestep too small" where the latch flips, and with 5 fF all 18 converted but the conversion at the slow_cold_bcs crossing stopped in the same way. The trapezoidal method took a quarter fewer iterations again and stopped in the same way with either load. A file of the own conversion rows included ahead of the limits did not move their runs forward, because signoff still started the specification's rows first. With reltol 2e-4 and 5 fF the CI job took 29.3 minutes (204 CPU minutes); with the kept fixes alone it took 33.4 minutes (226 CPU minutes), still over the budget. The last fix is the converter's truncation tolerance. XSPICE tightens trtol to 1 where bridges are present, and the bench had set it back to the default of 7; at 50 a conversion takes half the time points, and over the 18 conversions of CI no code moved and no strobe voltage by more than 0.13 mV input-referred. At 100 the slow_cold conversion of -403.125 mV stopped with "timestep too small" 8.7 ns into its start-up, so the bench keeps 50, at which the 18 conversions of CI and the seven of `make crossings` all finish. A conversion then takes 2.5 to 3.0 CPU minutes, and two CI jobs on clean clones took 24.3 and 27.4 minutes of wall time; the two-conversion run, which started 16.8 minutes after the first conversion and took 5.8 minutes, still ends it.
 
 ## Capacitor core
 
