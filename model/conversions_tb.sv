@@ -2,6 +2,7 @@
 
 // Converts each input of +inputs=FILE (mV, one a line) in turn and writes "input_mv code" lines to
 // +codes=FILE. The input changes when VALID rises, in the margin cycles before the next sample.
+// +trace=FILE writes the first conversion's output at the convert bench's eleven reads.
 module conversions_tb;
 
   logic clk = 1'b0;
@@ -66,6 +67,33 @@ module conversions_tb;
     end
     $fclose(codes_file);
     $finish;
+  end
+
+  // The convert bench reads its output 50 ns before the rising edge of each strobe cycle and 450 ns
+  // after the rising edge of the cycle that ends each residue sample. The model's clock is not aligned
+  // with the bench's, so each read is timed from the edge that begins cycle 1.
+  localparam int Reads = 11;
+  int read_cycle[Reads];
+  int read_after_ns[Reads];
+
+  initial begin
+    string trace_path;
+    integer trace_file;
+    real cycle_1_ns;
+    read_cycle = '{30, 34, 38, 43, 59, 64, 69, 74, 89, 93, 97};
+    read_after_ns = '{-50, -50, -50, 450, -50, -50, -50, 450, -50, -50, -50};
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "cannot write %0s", trace_path);
+      @(posedge rst_n);
+      wait (digital.ctrl.count == 7'd1);
+      cycle_1_ns = $realtime;
+      for (int index = 0; index < Reads; index++) begin
+        #(cycle_1_ns + (read_cycle[index] - 1) * 1000.0 + read_after_ns[index] - $realtime);
+        $fdisplay(trace_file, "%0d %0d %.9f", read_cycle[index], read_after_ns[index], analog.output_now());
+      end
+      $fclose(trace_file);
+    end
   end
 
 endmodule

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+import trace  # noqa: E402
 import trim  # noqa: E402
 
 LSB_MV = 6.25
@@ -132,7 +133,8 @@ def figure(figures, name, run):
 
 def amplifier_figures(folder, header, netlist):
     """The OTA's gain, unity-gain frequency, offset and noise from the open-loop bench, whose settling
-    transient runs in unity feedback, and the comparator's offset."""
+    transient runs in unity feedback, and the comparator's offset. The noise stays out of the parameter
+    files of the convert and linearity jobs, which run the model without noise."""
     open_loop = parse_figures(block_run("ota_open_loop", "ota_open_loop", header, netlist, folder))
     comparator = parse_figures(block_run("comparator", "comparator", header, netlist, folder, {"offset_only": 1}))
     return {
@@ -185,13 +187,15 @@ def build_model(folder):
     return target
 
 
-def convert(model, parameters_file, inputs_mv, trim_code, folder, name):
-    """Codes of the model for each input, in order."""
+def convert(model, parameters_file, inputs_mv, trim_code, folder, name, trace_file=None):
+    """Codes of the model for each input, in order; trace_file takes the first conversion's reads."""
     inputs = folder / f"{name}_inputs.txt"
     codes = folder / f"{name}_codes.txt"
     inputs.write_text("".join(f"{value:.6f}\n" for value in inputs_mv))
     command = ["vvp", "-n", str(model), f"+parameters={parameters_file}", f"+inputs={inputs}",
                f"+codes={codes}", f"+trim={trim_code}"]
+    if trace_file is not None:
+        command.append(f"+trace={trace_file}")
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
@@ -241,6 +245,7 @@ def trimmed_parameters(settings, folder):
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     model = build_model(folder)
     amplifier = amplifier_figures(folder / "blocks", header, netlist)
+    ota_noise_v = amplifier.pop("ota_noise_v")
     same_conditions = float(settings["SIGNOFF_TEMP"]) == TRIM_TEMP and float(settings["SIGNOFF_VDD"]) == TRIM_VDD
     trim_ladder = ladder_figures(folder / "at_trim", header if same_conditions else trim_header(header, folder), netlist)
     write_parameters(model_parameters(trim_ladder, amplifier), folder / "parameters_trim.txt")
@@ -254,11 +259,11 @@ def trimmed_parameters(settings, folder):
     for name in ["step_v", "residue_gain", "ota_gain", "unity_gain_hz", "ota_offset_v", "comparator_offset_v"]:
         print(f"info: model {name} {parameters[name]:.6g}")
     print(f"trim_code = {chosen}")
-    return model, folder / "parameters.txt", chosen
+    return model, folder / "parameters.txt", chosen, ota_noise_v
 
 
 def linearity(settings, folder):
-    model, parameters, chosen = trimmed_parameters(settings, folder)
+    model, parameters, chosen, _ = trimmed_parameters(settings, folder)
     step = LSB_MV / 16
     ramp = [-1610.0 + step * index for index in range(int(3220.0 / step) + 1)]
     pairs = convert(model, parameters, ramp, chosen, folder, "ramp")
@@ -271,11 +276,12 @@ def spectrum(settings, folder):
     """A coherent full-scale sine near 100 Hz on the model, with the noise that .noise estimates:
     the switch's kT/C on Cs1 and the OTA's in unity feedback, stored with each sample, and the OTA's
     at the output at each strobe."""
-    model, parameters_file, chosen = trimmed_parameters(settings, folder)
+    model, parameters_file, chosen, ota_noise_v = trimmed_parameters(settings, folder)
     noise = parse_figures(block_run("sample_noise", "sample_noise", settings["SIGNOFF_HEADER"],
                                     settings["SIGNOFF_NETLIST"], folder / "blocks"))
     parameters = read_parameters(parameters_file)
     parameters["sample_noise_v"] = figure(noise, "sample_noise_uv", "sample_noise") / 1e6
+    parameters["ota_noise_v"] = ota_noise_v
     parameters["noise_seed"] = int(settings["SIGNOFF_SEED"] or 1)
     write_parameters(parameters, folder / "parameters_noise.txt")
     total = math.hypot(parameters["sample_noise_v"], parameters["ota_noise_v"]) * 1e6
@@ -316,8 +322,9 @@ def convert_job(settings, folder):
     if level is None:
         raise BenchError("SIGNOFF_VIN_MV is unset")
     level_mv = float(level)
-    model, parameters_file, chosen = trimmed_parameters(settings, folder)
-    (_, model_code), = convert(model, parameters_file, [level_mv], chosen, folder, "input")
+    model, parameters_file, chosen, _ = trimmed_parameters(settings, folder)
+    trace_file = folder / "trace.txt"
+    (_, model_code), = convert(model, parameters_file, [level_mv], chosen, folder, "input", trace_file)
 
     run_folder = folder / "transistors"
     output = block_run("convert", "transistors", settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder,
@@ -330,7 +337,27 @@ def convert_job(settings, folder):
     print(f"error_lsb = {error:g}")
     print(f"power_uw = {power:g}")
     print(f"model_diff_lsb = {abs(model_code - code):g}")
+    trace_figure(figures, trace_file, int(code), model_code)
     return 0
+
+
+def trace_figure(figures, trace_file, transistor_code, model_code):
+    """trace_lsb, the worst input-referred difference between the transistor and model reads. A decision
+    that differs before a read, or a read missing on either side, leaves the figure out, so that its row
+    fails, while the conversion's own figures stand."""
+    try:
+        measured = trace.transistor_reads(figures)
+        modelled = trace.model_reads(Path(trace_file).read_text())
+        differences = trace.compare(measured, modelled, transistor_code, model_code)
+        value, name = trace.worst(differences)
+    except (trace.TraceError, OSError) as error:
+        print(f"info: no trace figure: {error}")
+        return
+    for (read, *_), ours, theirs in zip(trace.READS, measured, modelled):
+        counted = f"{differences[read]:.3f} LSB" if read in differences else "not counted"
+        print(f"info: trace {read}: transistors {ours * 1000:.2f} mV, model {theirs * 1000:.2f} mV, {counted}")
+    print(f"info: trace worst at {name}")
+    print(f"trace_lsb = {value:.4f}")
 
 
 def ideal_code(level_mv):

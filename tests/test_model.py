@@ -151,3 +151,15 @@ def test_trim_pick_fails_when_the_edges_lie_outside_the_search(model, tmp_path):
     run_model.write_parameters(trim_ladder(3, comparator_offset_v=0.45), path)
     with pytest.raises(run_model.trim.RecordError):
         run_model.pick_trim(model, path, tmp_path)
+
+
+def test_trace_reads_the_first_conversion_at_the_bench_cycles(model, tmp_path):
+    # -8.455 mV: phase 1 reads u, then u + 0.8 V and u + 0.4 V at codes 2 and 3, which hold as the
+    # first residue; phase 2 starts from 1.6 V - 8 r at code 4
+    path = tmp_path / "parameters.txt"
+    trace_file = tmp_path / "trace.txt"
+    run_model.write_parameters(ideal_parameters(), path)
+    run_model.convert(model, path, [-8.455, 300.0], 4, tmp_path, "run", trace_file)
+    reads = run_model.trace.model_reads(trace_file.read_text())
+    residue = 0.391545
+    assert reads[:5] == pytest.approx([-0.008455, 0.791545, residue, residue, 1.6 - 8 * residue], abs=1e-6)
