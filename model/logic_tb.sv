@@ -189,6 +189,38 @@ module logic_tb;
     judge();
   end
 
+  // Cs leaves node A no sooner than a cycle after a strobe ends, once the comparator's kick has
+  // left node A, and Cs1 leaves it with the ladder still for the three cycles of a bit; a reset may
+  // cut a conversion anywhere
+  real strobe_fall = -1.0e9;
+  real plates_moved = -1.0e9;
+
+  always @(negedge strobe) strobe_fall = $realtime;
+
+  // a plate moves when one of its switches closes
+  logic [5:0] plate_lines_before = '0;
+
+  always @(bit_high or bit_low) begin
+    if ((({bit_high, bit_low}) & ~plate_lines_before) != '0) plates_moved = $realtime;
+    plate_lines_before = {bit_high, bit_low};
+  end
+
+  always @(negedge cs1_to_a or negedge cs7_to_a) begin
+    if (reset_applied && rst_n === 1'b1 && cycle >= 0) begin
+      checks++;
+      if ($realtime - strobe_fall < Period - Settle)
+        miss($sformatf("Cs left node A %0.3f ns after a strobe ended", $realtime - strobe_fall));
+    end
+  end
+
+  always @(negedge cs1_to_a) begin
+    if (reset_applied && rst_n === 1'b1 && cycle >= 0) begin
+      checks++;
+      if ($realtime - plates_moved < 3 * Period - Settle)
+        miss($sformatf("Cs1 left node A %0.3f ns after a ladder plate moved", $realtime - plates_moved));
+    end
+  end
+
   // A release on a rising edge is the synchroniser's metastable case, which a zero-delay
   // simulation resolves in an arbitrary order; no release comes on one or 1 ps after it, when the
   // reference steps.

@@ -48,6 +48,7 @@ module tracyc_ctrl (
   // the next cycle's step
   logic [1:0] trial_next;
   logic strobe_next;
+  logic settling_next;
   logic mid_scale_next;
   logic [12:0] plates_next;
   logic [1:0] cmfb_next;
@@ -56,6 +57,7 @@ module tracyc_ctrl (
       .cycle(upcoming),
       .trial(trial_next),
       .strobe(strobe_next),
+      .settling(settling_next),
       .mid_scale(mid_scale_next),
       .plates(plates_next),
       .cmfb(cmfb_next)
@@ -64,6 +66,7 @@ module tracyc_ctrl (
   // The cycle under way keeps the step decoded for it a cycle earlier, so one decoder serves both.
   logic [1:0] trial_now;
   logic strobe_now;
+  logic settling_now;
   logic mid_scale_now;
   logic [2:0] code_now;
 
@@ -74,9 +77,10 @@ module tracyc_ctrl (
       .code(code_now)
   );
 
-  // decision of the bit under trial, taken while the strobe is high
+  // decision of the bit under trial, taken while the strobe is high; the decisions stand while the
+  // ladder holds the last trial code after a search
   always_comb begin
-    sar_next = code_now;
+    sar_next = settling_now ? sar : code_now;
     if (strobe_now) sar_next[trial_now] = cmp;
   end
 
@@ -107,6 +111,7 @@ module tracyc_ctrl (
       count <= '0;
       trial_now <= ResetTrial;
       strobe_now <= 1'b0;
+      settling_now <= 1'b0;
       mid_scale_now <= 1'b1;
       make_lines <= ResetLines;
       dout <= '0;
@@ -115,6 +120,7 @@ module tracyc_ctrl (
       count <= upcoming;
       trial_now <= trial_next;
       strobe_now <= strobe_next;
+      settling_now <= settling_next;
       mid_scale_now <= mid_scale_next;
       make_lines <= wanted_before;
       valid <= (upcoming == 7'd98);

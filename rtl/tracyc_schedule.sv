@@ -2,25 +2,30 @@ module tracyc_schedule (
     input  logic [6:0]  cycle,
     output logic [1:0]  trial,
     output logic        strobe,
+    output logic        settling,
     output logic        mid_scale,
     output logic [12:0] plates,
     output logic [1:0]  cmfb
 );
 
-  logic sample, transfer_1, search_1, residue_2, reset_2, residue_3, reset_3;
+  logic sample, phase_1, phase_2, residue_2, reset_2, residue_3, reset_3;
 
-  // steps of the conversion
+  // Steps of the conversion. Each search keeps Cs on node A for the cycle after its last strobe, so
+  // that the comparator's kick has left node A before Cs leaves it; the residue's plates then move
+  // half a cycle after node A's switches open.
   always_comb begin
     sample = cycle <= 7'd22;
-    transfer_1 = cycle >= 7'd23 && cycle <= 7'd26;
-    search_1 = cycle >= 7'd27 && cycle <= 7'd38;
-    residue_2 = cycle >= 7'd39 && cycle <= 7'd43;
+    phase_1 = cycle >= 7'd23 && cycle <= 7'd39;
+    residue_2 = cycle >= 7'd40 && cycle <= 7'd42;
     reset_2 = cycle >= 7'd44 && cycle <= 7'd46;
-    residue_3 = cycle >= 7'd70 && cycle <= 7'd74;
+    phase_2 = cycle >= 7'd47 && cycle <= 7'd70;
+    residue_3 = cycle >= 7'd71 && cycle <= 7'd73;
     reset_3 = cycle >= 7'd75 && cycle <= 7'd77;
   end
 
-  // bit under trial, 3 outside a search; strobe cycles end each bit slot
+  // Bit under trial, 3 outside a search; strobe cycles end each bit slot. In the cycle after the
+  // last strobe of phases 1 and 2 the ladder stays at bit 0's trial code while the kick settles,
+  // and moves to the decided code only once Cs has left node A.
   always_comb begin
     if ((cycle >= 7'd27 && cycle <= 7'd30) || (cycle >= 7'd55 && cycle <= 7'd59) ||
         (cycle >= 7'd86 && cycle <= 7'd89))
@@ -28,11 +33,13 @@ module tracyc_schedule (
     else if ((cycle >= 7'd31 && cycle <= 7'd34) || (cycle >= 7'd60 && cycle <= 7'd64) ||
              (cycle >= 7'd90 && cycle <= 7'd93))
       trial = 2'd1;
-    else if ((cycle >= 7'd35 && cycle <= 7'd38) || (cycle >= 7'd65 && cycle <= 7'd69) ||
+    else if ((cycle >= 7'd35 && cycle <= 7'd39) || (cycle >= 7'd65 && cycle <= 7'd70) ||
              (cycle >= 7'd94 && cycle <= 7'd97))
       trial = 2'd0;
     else
       trial = 2'd3;
+
+    settling = cycle == 7'd39 || cycle == 7'd70;
 
     case (cycle)
       7'd30, 7'd34, 7'd38, 7'd59, 7'd64, 7'd69, 7'd89, 7'd93, 7'd97: strobe = 1'b1;
@@ -48,15 +55,15 @@ module tracyc_schedule (
     cycle <= 7'd21 || reset_2 || reset_3,
     cycle >= 7'd23,
     sample,
-    cycle <= 7'd38 || (cycle >= 7'd47 && cycle <= 7'd69) || cycle >= 7'd78,
-    (cycle >= 7'd39 && cycle <= 7'd42) || (cycle >= 7'd70 && cycle <= 7'd73),
-    (cycle >= 7'd47 && cycle <= 7'd69) || cycle >= 7'd78,
-    cycle <= 7'd42 || (cycle >= 7'd70 && cycle <= 7'd73),
-    sample,
-    transfer_1 || search_1,
-    (cycle >= 7'd48 && cycle <= 7'd69) || cycle >= 7'd79,
+    cycle <= 7'd39 || phase_2 || cycle >= 7'd78,
     residue_2 || residue_3,
-    cycle <= 7'd38 || (cycle >= 7'd48 && cycle <= 7'd69) || cycle >= 7'd79,
+    phase_2 || cycle >= 7'd78,
+    cycle <= 7'd42 || residue_3,
+    sample,
+    phase_1,
+    (cycle >= 7'd48 && cycle <= 7'd70) || cycle >= 7'd79,
+    residue_2 || residue_3,
+    cycle <= 7'd39 || (cycle >= 7'd48 && cycle <= 7'd70) || cycle >= 7'd79,
     cycle <= 7'd20 || (cycle >= 7'd44 && cycle <= 7'd45) || (cycle >= 7'd75 && cycle <= 7'd76)
   };
 
