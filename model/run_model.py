@@ -18,6 +18,9 @@ TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VDDD = 1.2
 
+# five halvings of an LSB/4 bracket find each edge to LSB/128
+EDGE_PASSES = 5
+
 MODEL_SOURCES = [
     "model/tracyc_model.sv",
     "model/conversions_tb.sv",
@@ -262,14 +265,40 @@ def trimmed_parameters(settings, folder):
     return model, folder / "parameters.txt", chosen, ota_noise_v
 
 
+def transition_levels(model, parameters, trim_code, folder, passes=EDGE_PASSES):
+    """Lower edge of each code 1..511 of the noise-free model: a ramp of LSB/4 steps brackets every
+    edge, and each pass converts the middle of every bracket and halves it. The model is monotonic,
+    so a missing code's two edges share one bracket and coincide."""
+    step = LSB_MV / 4
+    ramp = [-1610.0 + step * index for index in range(int(3220.0 / step) + 1)]
+    codes = [code for _, code in convert(model, parameters, ramp, trim_code, folder, "ramp")]
+    if codes[0] != 0 or codes[-1] != 511:
+        raise BenchError(f"the ramp from {ramp[0]} to {ramp[-1]} mV reads codes {codes[0]} to {codes[-1]}")
+
+    # brackets: below the edge, at or above it
+    brackets = []
+    for code in range(1, 512):
+        above = next(index for index, value in enumerate(codes) if value >= code)
+        brackets.append([ramp[above - 1], ramp[above]])
+
+    # halving passes, each middle converted once
+    for number in range(passes):
+        middles = sorted({(low + high) / 2 for low, high in brackets})
+        pairs = convert(model, parameters, middles, trim_code, folder, f"edges{number}")
+        read = {middle: code for middle, (_, code) in zip(middles, pairs)}
+        for code, bracket in enumerate(brackets, 1):
+            middle = (bracket[0] + bracket[1]) / 2
+            bracket[int(read[middle] >= code)] = middle
+    return [(low + high) / 2 for low, high in brackets], step / 2 ** passes
+
+
 def linearity(settings, folder):
     model, parameters, chosen, _ = trimmed_parameters(settings, folder)
-    step = LSB_MV / 16
-    ramp = [-1610.0 + step * index for index in range(int(3220.0 / step) + 1)]
-    pairs = convert(model, parameters, ramp, chosen, folder, "ramp")
-    record = folder / "ramp.txt"
-    record.write_text("".join(f"{level:.6f} {code}\n" for level, code in pairs))
-    return measure.main(["linearity", str(record), "--table", str(folder / "linearity_table.txt")])
+    edges, resolution = transition_levels(model, parameters, chosen, folder)
+    record = folder / "edges.txt"
+    record.write_text("".join(f"{code} {edge:.6f}\n" for code, edge in enumerate(edges, 1)))
+    return measure.main(["edges", str(record), "--resolution", f"{resolution:.6g}",
+                         "--table", str(folder / "linearity_table.txt")])
 
 
 def spectrum(settings, folder):

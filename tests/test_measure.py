@@ -301,6 +301,11 @@ GARBLED = [
     ("linearity", "measure_ramp_short.txt", "ends in code 384"),
     ("linearity", "measure_ramp_late.txt", "starts in code 128"),
     ("linearity", "measure_empty.txt", "no sample"),
+    ("edges", "measure_edges_short.txt", "edges of codes 1 to 510"),
+    ("edges", "measure_edges_falling.txt", "edge of code 100 lies below"),
+    ("edges", "measure_edges_text.txt", "unreadable edge 'overload'"),
+    ("edges", "measure_edges_order.txt", "code 12 where code 11 was due"),
+    ("edges", "measure_empty.txt", "edges of codes 1 to 0"),
     ("spectrum", "measure_sine_text.txt", "unreadable code 'overload'"),
     ("spectrum", "measure_sine_code_600.txt", "code 600"),
     ("spectrum", "measure_sine_dc.txt", "DC only"),
@@ -310,16 +315,18 @@ GARBLED = [
 
 @pytest.mark.parametrize("command, name, reason", GARBLED)
 def test_garbled_record_fails(command, name, reason, capsys):
-    assert measure.main([command, str(CASES / name)]) == 2
+    resolution = ["--resolution", "0.05"] if command == "edges" else []
+    assert measure.main([command, str(CASES / name)] + resolution) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("error: ")
     assert reason in captured.err
 
 
-@pytest.mark.parametrize("command", ["linearity", "spectrum"])
+@pytest.mark.parametrize("command", ["linearity", "edges", "spectrum"])
 def test_missing_record_fails(command, tmp_path, capsys):
-    assert measure.main([command, str(tmp_path / "none.txt")]) == 2
+    resolution = ["--resolution", "0.05"] if command == "edges" else []
+    assert measure.main([command, str(tmp_path / "none.txt")] + resolution) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("error: ")
@@ -333,3 +340,66 @@ def test_ramp_without_inner_codes_fails():
 def test_unknown_command_fails(capsys):
     assert measure.main(["histogram", str(CASES / "measure_ramp_coarse.txt")]) == 2
     assert capsys.readouterr().out == ""
+
+
+def write_edges(path, edges_mv):
+    path.write_text("# code edge_mv\n" + "".join(f"{code} {edge:.6f}\n" for code, edge in enumerate(edges_mv, 1)))
+    return path
+
+
+def edge_record(tmp_path, edges_mv, capsys):
+    record = write_edges(tmp_path / "edges.txt", edges_mv)
+    assert measure.main(["edges", str(record), "--resolution", "0.05"]) == 0
+    return figures(capsys.readouterr().out)
+
+
+def test_edges_known_to_a_hundredth_of_an_lsb(tmp_path, capsys):
+    # code 300 made 0.03 LSB wider by its upper edge: DNL +0.03 there and -0.03 above
+    edges = IDEAL_EDGES_MV.copy()
+    edges[300] += 0.03 * LSB_MV
+    result = measure.from_edges(np.concatenate([[np.nan], edges]), 0.05)
+    assert result.dnl[300] == pytest.approx(0.03, abs=1e-4)
+    assert result.dnl[301] == pytest.approx(-0.03, abs=1e-4)
+    assert result.inl[301] == pytest.approx(0.03, abs=1e-4)
+    assert edge_record(tmp_path, edges, capsys) == {"dnl_lsb": 0.03, "inl_lsb": 0.03}
+
+
+@pytest.mark.parametrize("width, dnl, inl", [(0.5, -0.5, 0.25), (0.0, -1.0, 0.5), (1.5, 0.5, -0.25)])
+def test_skewed_edges(width, dnl, inl):
+    widths = np.ones(510)
+    widths[254] = width
+    edges = IDEAL_EDGES_MV[0] + LSB_MV * np.concatenate([[0.0], np.cumsum(widths)])
+    result = measure.from_edges(np.concatenate([[np.nan], edges]), 0.05)
+    assert measure.worst(result.dnl) == (255, pytest.approx(dnl, abs=0.005))
+    assert result.inl[255] == pytest.approx(inl, abs=0.005)
+    assert result.missing == ([255] if width == 0.0 else [])
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_moved_edge_of_either_sign(shift):
+    edges = IDEAL_EDGES_MV.copy()
+    edges[255 - 1] += shift * LSB_MV
+    result = measure.from_edges(np.concatenate([[np.nan], edges]), 0.05)
+    assert result.inl[255] == pytest.approx(shift, abs=1e-9)
+    assert result.dnl[254] == pytest.approx(shift, abs=1e-9)
+    assert result.dnl[255] == pytest.approx(-shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [2.0, 0.5])
+def test_edges_with_a_gain_error(gain):
+    edges = gain * IDEAL_EDGES_MV
+    result = measure.from_edges(np.concatenate([[np.nan], edges]), 0.05)
+    assert result.lsb_mv == pytest.approx(gain * LSB_MV)
+    assert np.nanmax(np.abs(result.dnl)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, value, code", [(0.4, 0.2, 0.4, 100), (0.2, 0.4, 0.4, 300)])
+def test_worst_edge_in_both_orders(first, second, value, code):
+    widths = np.ones(510)
+    widths[99] += first
+    widths[299] += second
+    edges = IDEAL_EDGES_MV[0] + LSB_MV * np.concatenate([[0.0], np.cumsum(widths)])
+    result = measure.from_edges(np.concatenate([[np.nan], edges]), 0.05)
+    worst_code, worst_value = measure.worst(result.dnl)
+    assert worst_code == code
+    assert worst_value == pytest.approx((1 + value) / (1 + 0.6 / 510) - 1, abs=1e-9)

@@ -163,3 +163,23 @@ def test_trace_reads_the_first_conversion_at_the_bench_cycles(model, tmp_path):
     reads = run_model.trace.model_reads(trace_file.read_text())
     residue = 0.391545
     assert reads[:5] == pytest.approx([-0.008455, 0.791545, residue, residue, 1.6 - 8 * residue], abs=1e-6)
+
+
+def test_transition_levels_of_the_ideal_model_to_a_hundredth_of_an_lsb(model, tmp_path):
+    path = tmp_path / "parameters.txt"
+    run_model.write_parameters(ideal_parameters(), path)
+    edges, resolution = run_model.transition_levels(model, path, 4, tmp_path)
+    ideal = [LSB_MV * (code - 256) for code in range(1, 512)]
+    assert resolution == pytest.approx(LSB_MV / 128)
+    assert max(abs(edge - want) for edge, want in zip(edges, ideal)) <= 0.01 * LSB_MV
+
+
+def test_transition_levels_follow_a_moved_threshold(model, tmp_path):
+    # code 3's level 2 mV low moves the -400 mV threshold, the lower edge of code 192, down by 2 mV
+    # and leaves the edges beside it; with the sign swapped it moves up
+    for shift_v in (-0.002, 0.002):
+        path = tmp_path / "parameters.txt"
+        run_model.write_parameters(ideal_parameters(level_t4_3=-0.4 + shift_v), path)
+        edges, _ = run_model.transition_levels(model, path, 4, tmp_path)
+        assert edges[191] == pytest.approx(-400.0 + shift_v * 1000, abs=0.01 * LSB_MV)
+        assert edges[190] == pytest.approx(-406.25, abs=0.01 * LSB_MV)

@@ -96,6 +96,32 @@ def read_codes(path):
     return np.array(codes)
 
 
+def read_edges(path):
+    """Transition levels in mV of codes 1..511 from an edge record, one `<code> <edge_mv>` a line."""
+    edges = np.full(CODES, np.nan)
+    expected = 1
+    for number, words in data_lines(path):
+        if len(words) != 2:
+            raise ValueError(f"{path}:{number}: expected a code and an edge in mV, found {len(words)} words")
+        code = read_code(path, number, words[0])
+        if code != expected:
+            raise ValueError(f"{path}:{number}: code {code} where code {expected} was due")
+        try:
+            edges[code] = float(words[1])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable edge {words[1]!r}") from None
+        if not math.isfinite(edges[code]):
+            raise ValueError(f"{path}:{number}: edge {words[1]!r} is not a finite number")
+        expected += 1
+    if expected != CODES:
+        raise ValueError(f"{path}: edges of codes 1 to {expected - 1}, not 1 to {CODES - 1}")
+    falls = np.flatnonzero(np.diff(edges[1:]) < 0)
+    if falls.size:
+        code = int(falls[0]) + 1
+        raise ValueError(f"{path}: the edge of code {code + 1} lies below that of code {code}")
+    return edges
+
+
 def ramp_step(inputs_mv, codes):
     """The ramp's uniform step in mV, after checking that it is one."""
     if len(inputs_mv) < 2:
@@ -138,6 +164,13 @@ def linearity(inputs_mv, codes):
     counts = np.bincount(codes, minlength=CODES)
     edges = np.full(CODES, np.nan)
     edges[1:] = inputs_mv[0] + step * np.cumsum(counts)[:-1]
+    return from_edges(edges, step)
+
+
+def from_edges(edges, resolution_mv):
+    """DNL and INL of the edges of codes 1..511 (entries 1..511 of an array indexed by code) against
+    the endpoint fit; a code whose two edges coincide is missing."""
+    edges = np.asarray(edges, dtype=float)
 
     # endpoint fit
     lsb = (edges[CODES - 1] - edges[1]) / (CODES - 2)
@@ -150,8 +183,8 @@ def linearity(inputs_mv, codes):
     dnl[1:CODES - 1] = np.diff(edges[1:]) / lsb - 1
     inl = np.full(CODES, np.nan)
     inl[1:] = (edges[1:] - line) / lsb
-    missing = [int(code) for code in np.flatnonzero(counts[1:CODES - 1] == 0) + 1]
-    return Linearity(step, lsb, edges, dnl, inl, missing)
+    missing = [int(code) for code in np.flatnonzero(np.diff(edges[1:]) == 0) + 1]
+    return Linearity(resolution_mv, lsb, edges, dnl, inl, missing)
 
 
 def worst(values):
@@ -242,6 +275,14 @@ def report_linearity(record, table):
     return linearity_lines(result), []
 
 
+def report_edges(record, table, resolution_mv):
+    result = from_edges(read_edges(record), resolution_mv)
+    if table:
+        rows = np.column_stack([np.arange(1, CODES), result.dnl[1:], result.inl[1:]])
+        np.savetxt(table, rows, fmt=["%d", "%.4f", "%.4f"], header="code dnl_lsb inl_lsb")
+    return linearity_lines(result), []
+
+
 def report_spectrum(record, plot):
     result = spectrum(read_codes(record))
     if plot:
@@ -261,6 +302,10 @@ def main(argv=None):
     ramp = commands.add_parser("linearity", help="DNL and INL of a fine input ramp")
     ramp.add_argument("record", help="lines of an input in mV and a code")
     ramp.add_argument("--table", help="write rows of code, DNL and INL to this file")
+    levels = commands.add_parser("edges", help="DNL and INL of the transition levels of codes 1..511")
+    levels.add_argument("record", help="lines of a code and its lower edge in mV")
+    levels.add_argument("--resolution", type=float, required=True, help="the edges' resolution in mV")
+    levels.add_argument("--table", help="write rows of code, DNL and INL to this file")
     sine = commands.add_parser("spectrum", help="SNDR of a coherent sine record")
     sine.add_argument("record", help="lines of one code each")
     sine.add_argument("--spectrum", help="write rows of bin and dBFS to this file")
@@ -272,6 +317,8 @@ def main(argv=None):
     try:
         if args.command == "linearity":
             lines, warnings = report_linearity(args.record, args.table)
+        elif args.command == "edges":
+            lines, warnings = report_edges(args.record, args.table, args.resolution)
         else:
             lines, warnings = report_spectrum(args.record, args.spectrum)
     except (OSError, ValueError) as error:
