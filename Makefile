@@ -58,6 +58,11 @@ convert: rtl
 	signoff sim signoff/tracyc.toml convert --corner tt --at vin_mv=$(VIN_MV)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
+# lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors beside the model's, outside CI
+.PHONY: edges
+edges: rtl gds
+	$(PYTHON) tools/edges.py --out build/edges --table build/edges/edges.md
+
 .PHONY: crossings
 crossings: rtl gds
 	$(PYTHON) tools/crossings.py run --out build/crossings
