@@ -76,7 +76,7 @@ xs2_2 n1 a cap_cmim w=12.48u l=12.48u
 xs1_1 n1 n0 cap_cmim w=12.5u l=12.5u
 xs1_2 n1 n0 cap_cmim w=12.5u l=12.5u
 
-* termination, smaller than a unit by the extracted wiring on n0 (about 37 fF, half of it to ground),
+* termination, smaller than a unit by the extracted wiring on n0 (about 39 fF, half of it to ground),
 * so that the trim reaches a zero code 255 width error at every corner
 xterm n0 vcm cap_cmim w=11.2u l=11.2u
 

@@ -65,7 +65,12 @@ SENSITIVE = {"a", "cs1_right", "cs7_right", "n0", "n1", "trim_plate0", "trim_pla
 
 # array bus of a half: node A's group, n0's group and the driven plates, vss between the groups
 ARRAY_BUS = ["vss", "a", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate0", "vss", "trim_plate1", "vss",
-             "trim_plate2", "vss", "cs7_left", "cs1_left", "cf_far", "plate2", "plate1", "plate0", "vcm", "ladder_reset", "vss"]
+             "trim_plate2", "vss", "cs7_left", "cs1_left", "cf_far", "vss", "plate2", "plate1", "plate0", "vcm", "ladder_reset",
+             "vss"]
+
+# The plates that move while node A holds a charge run on Metal2 under a Metal3 vss plate, so that the node A,
+# n0 and top plate columns crossing the bus on Metal4 see the plate, not the tracks.
+MOVING_BUS = ["cs7_left", "cs1_left", "cf_far"]
 BUS_PITCH = 1.0
 
 # units of a half, column and row from the array centre; column +1 faces the other half
@@ -217,6 +222,8 @@ class Half:
         """A route that ends in a vertical run down to the net's track of the array bus."""
         x, _ = points[-1]
         self.route(points + [(x, bus_track(net))])
+        if net in MOVING_BUS:
+            self.stack(x, bus_track(net), "m2", "m3")
         self.join(net, x)
 
     def join(self, net, x):
@@ -268,6 +275,7 @@ class Half:
         self.draw_array()
         self.draw_dummies()
         self.draw_node_a()
+        self.draw_channel_shields()
         self.draw_ladder()
         self.draw_sampling()
         self.draw_trim()
@@ -306,23 +314,57 @@ class Half:
         self.stack(x, BUS_TOP, "m3", "m4")
 
     def draw_node_a(self):
-        """Node A: one trunk on the top plate metal over the array and down the inner leg."""
-        top = channel(2)
-        left, right = channel(-2), channel(1)
-        self.wire("tm1", [(left, -1.0), (left, top), (right, top), (right, bus_track("a"))])
+        """Node A: each Cf joins its S2 unit across the row channel, bit 2 joins them on Metal3, and one
+        drop runs down the channel right of the centre column, between vss lines where Cs plates face it."""
+        drop = channel(0)
 
-        (_, edge), _ = self.plate_edge(self.unit(0, 2, BIT2_WIDTH), "tm1", 0.0, top)
-        self.rect("tm1", -1.5, edge, 1.5, top)
+        # Cf to the S2 unit beside it, on the unit's inner side
         for i, j in ((-1, 1), (1, -1)):
-            x = left if i < 0 else right
-            (ex, _), _ = self.plate_edge(self.unit(i, j), "tm1", x, j * PITCH)
-            self.rect("tm1", ex, j * PITCH - 1.5, x, j * PITCH + 1.5)
-        for i in (-1, 1):
-            x = left if i < 0 else right
-            self.tab(self.unit(i, 0, S2_WIDTH), "bottom", x, 0.0, low="m5")
-            self.stack(x, 0.0, "m5", "tm1")
-        self.stack(right, bus_track("a"), "m3", "tm1")
-        self.join("a", right)
+            x, y = i * (PITCH - 3.0), channel(0) if j > 0 else channel(-1)
+            self.tab(self.unit(i, j), "top", x, y, low="m5")
+            self.tab(self.unit(i, 0, S2_WIDTH), "bottom", x, y, low="m5")
+
+        # the left S2 up its inner channel and bit 2 over the centre column to the drop
+        y = channel(1)
+        self.tab(self.unit(-1, 0, S2_WIDTH), "bottom", channel(-1), 3.5)
+        self.tab(self.unit(0, 2, BIT2_WIDTH), "top", -3.5, y)
+        self.tab(self.unit(1, 0, S2_WIDTH), "bottom", drop, -3.5, low="m4")
+        self.exit("a", [(channel(-1), 3.5), (channel(-1), y), (drop, y)])
+
+        # vss beside the drop, from the centre column down to the bus
+        x = drop + 1.5
+        self.wire("m4", [(x, y - 1.5), (x, BUS_TOP)], 0.4)
+        self.stack(x, BUS_TOP, "m3", "m4")
+
+    def draw_channel_shields(self):
+        """Metal5 vss strips in the channels where an S1 or S2 unit faces a Cs1, Cs7 or Cf unit."""
+        # The strips keep 0.7 um from the plates (M5.f) and leave row 0 open under n1's bridges.
+        rim = UNIT_WIDTH / 2 + 0.6
+        edge = 3 * PITCH - rim
+
+        # beside the centre column: up to the top dummies, down to the bottom dummy and the n1 reset's tie
+        for k in (-1, 0):
+            x0, x1 = channel(k) - 1.8, channel(k) + 1.8
+            self.rect("m5", x0, 5.0, x1, edge + 0.8)
+            self.rect("m5", min(x0, 0.0), edge - 0.8, max(x1, 0.0), edge + 0.8)
+        x0, x1 = channel(0) - 1.8, channel(0) + 1.8
+        self.rect("m5", x0, -5.0, x1, -edge - 0.8)
+        self.rect("m5", x0, -edge - 0.8, PITCH, -edge + 0.8)
+        self.stack(channel(0) + 1.5, -2 * PITCH, "m4", "m5")
+        x0, x1 = channel(-1) - 1.8, channel(-1) + 1.8
+        self.rect("m5", x0, -PITCH - rim - 0.5, x1, -5.0)
+        self.stack(channel(-1) + 0.32, -PITCH, "m1", "m5")
+
+        # the S2 bottom plates face a Cs7 unit on the outer side and a Cs1 unit across the row channel
+        for side in (-1, 1):
+            x = side * (2 * PITCH - rim - 1.1)
+            y = side * (PITCH - rim - 1.1)
+            self.rect("m5", x - 0.4, -y, x + 0.4, y)
+            self.rect("m5", side * (PITCH / 2 - 1.8), y - 0.4, x, y + 0.4)
+
+        # the right one reaches the ring's bridge below the array
+        x = 2 * PITCH - rim - 1.1
+        self.rect("m5", x - 0.4, -3 * PITCH + 3.0, x + 0.4, -PITCH + rim + 1.1)
 
     def draw_ladder(self):
         bit1, bit0, term = self.unit(0, 0), self.unit(0, -2), (0.0, -3 * PITCH, TERM_WIDTH)
@@ -344,19 +386,20 @@ class Half:
         self.tab(bit0, "bottom", channel(-1, -1), -2 * PITCH + 2.0)
         self.exit("plate0", [(channel(-1, -1), -2 * PITCH + 2.0)])
 
-        # bit2's bottom plate over to the inner side
-        y = channel(1, -0.5)
+        # bit2's bottom plate over its top edge to the inner side
+        y = channel(2)
         self.tab(self.unit(0, 2, BIT2_WIDTH), "bottom", 3.5, y)
         self.exit("plate2", [(3.5, y), (channel(2, 0), y)])
 
-        # n0: bit0 and the termination share a top plate bridge; both S1 reach it down their own channel
-        y_bridge = channel(-3)
+        # n0: bit0 and the termination share a top plate bridge; the upper S1 reaches the lower one on
+        # Metal2 under bit 1's plate, which keeps n0 out of the channels beside Cs1 and Cf
         self.bridge("tm1", bit0, term)
-        self.stack(0.0, y_bridge, "m3", "tm1")
-        x = channel(0)
-        for j in (1, -1):
-            self.tab(self.unit(0, j), "bottom", x, j * PITCH - 3.0)
-        self.route([(x, PITCH - 3.0), (x, y_bridge), (0.0, y_bridge)])
+        x = 3.0
+        self.tab(self.unit(0, 1), "bottom", x, channel(0), low="m2")
+        self.tab(self.unit(0, -1), "bottom", x, channel(-1), low="m2")
+        self.wire("m2", [(x, channel(0)), (x, channel(-1))])
+        self.tab(self.unit(0, -1), "bottom", x, channel(-2), low="m5")
+        self.tab(bit0, "top", x, channel(-2), low="m5")
 
         # termination bottom plate to vcm, beside the reset wires
         self.tab(term, "bottom", x0 - 1.63, -3 * PITCH, low="m2")
@@ -376,17 +419,26 @@ class Half:
 
         # vcm, gate and substrate tie down the channel to the bus
         x_vcm = x - 1.63
-        self.wire("m2", [(source, y), (x_vcm, y), (x_vcm, bus_track("vcm"))])
-        self.stack(x_vcm, bus_track("vcm"), "m2", "m3")
-        self.join("vcm", x_vcm)
-        self.wire("m2", [(gate, y_gate), (gate, bus_track("ladder_reset"))])
-        self.stack(gate, bus_track("ladder_reset"), "m2", "m3")
-        self.join("ladder_reset", gate)
+        self.wire("m2", [(source, y), (x_vcm, y)])
+        self.descend(x_vcm, y, "vcm")
+        self.descend(gate, y_gate, "ladder_reset")
         x_tie, y_tie = x + 0.32, yo - 2.0
         self.substrate_tie(x_tie - 0.5, x_tie + 0.5, y_tie)
         self.wire("m1", [(x_tie, y_tie), (x_tie, BUS_TOP)])
         self.stack(x_tie, BUS_TOP, "m1", "m3")
         self.verticals.append((x_tie, False))
+
+    def descend(self, x, y, net):
+        """A Metal2 run down to the net's track that steps under the moving group on Metal1."""
+        above = bus_track(MOVING_BUS[0]) + BUS_PITCH + 0.6
+        below = bus_track(MOVING_BUS[-1]) - BUS_PITCH - 0.6
+        self.wire("m2", [(x, y), (x, above)])
+        self.stack(x, above, "m1", "m2")
+        self.wire("m1", [(x, above), (x, below)])
+        self.stack(x, below, "m1", "m2")
+        self.wire("m2", [(x, below), (x, bus_track(net))])
+        self.stack(x, bus_track(net), "m2", "m3")
+        self.join(net, x)
 
     def gate_contact(self, name, xo, yo, below, reach=0.34):
         """Poly contact beyond the active, reach from its edge to the contact centre."""
@@ -420,15 +472,10 @@ class Half:
                         self.bridge("tm1", self.unit(*a), self.unit(*b), offset=-3.5)
                         self.bridge("m5", self.unit(*a), self.unit(*b), offset=1.0)
 
-        # the top row units cut off by node A's legs join their group under the leg, plates far apart
-        for unit, other in (((-1, 2), (-2, 2)), ((1, 2), (2, 2))):
-            for plate, t, near, far in (("top", 2.5, 5.0, 5.0), ("bottom", 0.5, 3.5, 3.5)):
-                x0 = math.copysign(PITCH + near, unit[0])
-                x1 = math.copysign(2 * PITCH - far, unit[0])
-                y = channel(1, t)
-                self.tab(self.unit(*unit), plate, x0, y)
-                self.tab(self.unit(*other), plate, x1, y)
-                self.route([(x0, y), (x1, y)])
+        # the top row's inner Cs7 units bridge to their group like the rest of it
+        for unit, other in (((-2, 2), (-1, 2)), ((1, 2), (2, 2))):
+            self.bridge("tm1", self.unit(*unit), self.unit(*other), offset=-3.5)
+            self.bridge("m5", self.unit(*unit), self.unit(*other), offset=1.0)
 
         # the bottom row: (1,-2) joins (2,-2) below the array; the top plates leave beside node A
         y_top, y_bottom = channel(-3, 2.5), channel(-3, -2.5)
@@ -458,7 +505,7 @@ class Half:
         self.tab(self.unit(-1, -1), "bottom", -PITCH - 3.5, y)
         self.exit("cs1_left", [(-PITCH - 3.5, y), (channel(-3, -2), y)])
 
-        # Cf's far plates, each out across node A's leg
+        # Cf's far plates, each out along a row channel
         y = channel(0, 0)
         self.tab(self.unit(-1, 1), "bottom", -PITCH - 3.0, y)
         self.exit("cf_far", [(-PITCH - 3.0, y), (channel(-3, 0), y)])
@@ -505,7 +552,7 @@ class Half:
             if size == "pass":
                 columns = [(x, "vcm"), (x + 1.6, "ladder_reset")]
             else:
-                columns = [(x - 0.55, far), (x + 1.7, near)]
+                columns = [(x - 0.55, far), (x + near_column(control), near)]
             while self.collides(columns):
                 x += 0.2
                 columns = [(c + 0.2, net) for c, net in columns]
@@ -555,7 +602,7 @@ class Half:
             w = geometry["w"]
             jog = (y + w - 0.3, y + w) if kind == "nmos" else (y, y + 0.3)
             self.rect("m1", x - 0.7, jog[0], x + geometry["source"] + 0.08, jog[1])
-            self.rect("m1", x + geometry["drain"] - 0.08, jog[0], x + 1.85, jog[1])
+            self.rect("m1", x + geometry["drain"] - 0.08, jog[0], x + near_column(on) + 0.15, jog[1])
 
             # gate down to its control track; the pmos gate steps aside to pass the nmos
             gate, y_gate = self.gate_contact(name, x, y, below)
@@ -567,7 +614,7 @@ class Half:
             self.stack(x_gate, control_track(control), "m2", "m3")
 
         # source and drain columns, up to the array bus or down to the data bus
-        for xt, net in ((x - 0.55, far), (x + 1.7, near)):
+        for xt, net in ((x - 0.55, far), (x + near_column(on), near)):
             y_stack = STACK_UP if up(net) else STACK_DOWN
             self.wire("m1", [(xt, NMOS_ROW - 0.15), (xt, y_stack)])
             if pmos is not None:
@@ -575,7 +622,7 @@ class Half:
             self.stack(xt, y_stack, "m1", "m4")
             if up(net):
                 self.wire("m4", [(xt, y_stack), (xt, bus_track(net))])
-                self.stack(xt, bus_track(net), "m3", "m4")
+                self.stack(xt, bus_track(net), "m2" if net in MOVING_BUS else "m3", "m4")
                 self.bus.setdefault(net, []).append(xt)
             else:
                 self.data_drop(xt, y_stack, net)
@@ -588,7 +635,29 @@ class Half:
 
     def draw_bus(self):
         for net, xs in self.bus.items():
-            self.wire("m3", [(min(xs), bus_track(net)), (max(xs), bus_track(net))])
+            layer = "m2" if net in MOVING_BUS else "m3"
+            self.wire(layer, [(min(xs), bus_track(net)), (max(xs), bus_track(net))])
+
+        # the vss plate over the moving group, open only round each via of the group
+        ends = (-3.5 * PITCH + 0.5, 3.5 * PITCH - 0.5)
+        top = bus_track(MOVING_BUS[0]) + BUS_PITCH + WIRE["m3"] / 2
+        bottom = bus_track(MOVING_BUS[-1]) - BUS_PITCH - WIRE["m3"] / 2
+        plate = [gdstk.rectangle((self.gx(ends[0]), bottom), (self.gx(ends[1]), top))]
+        # vias closer than 2 um share one opening, which leaves no narrow plate between them (M3.a)
+        vias = sorted((x, bus_track(net)) for net in MOVING_BUS for x in self.bus.get(net, []))
+        clusters = []
+        for x, y in vias:
+            if clusters and x - clusters[-1][-1][0] < 2.0:
+                clusters[-1].append((x, y))
+            else:
+                clusters.append([(x, y)])
+        holes = []
+        for cluster in clusters:
+            xs, ys = [x for x, _ in cluster], [y for _, y in cluster]
+            a, b = sorted((self.gx(min(xs) - 0.45), self.gx(max(xs) + 0.45)))
+            holes.append(gdstk.rectangle((a, min(ys) - 0.45), (b, max(ys) + 0.45)))
+        for shape in gdstk.boolean(plate, holes, "not", layer=LAYERS["m3"][0], datatype=LAYERS["m3"][1]):
+            self.top.add(shape)
 
         # vss shields between the groups, tied to the substrate tie at both ends of the half
         ends = (-3.5 * PITCH + 0.5, 3.5 * PITCH - 0.5)
@@ -600,6 +669,11 @@ class Half:
             for y in shields:
                 self.stack(x, y, "m3", "m4")
             self.stack(x, PTAP, "m1", "m4")
+
+
+def near_column(control):
+    """Offset of a switch's array-side column; node A's column of the unity switch keeps clear of unity_b's gate line."""
+    return 2.2 if control == "unity" else 1.7
 
 
 def up(net):
@@ -674,7 +748,7 @@ def main():
         half = Half(top, devices, side, ports)
         half.draw()
         halves.append(half)
-        top.add(gdstk.Label(ports["a"], (half.gx(0.0), channel(2)), layer=TEXT["tm1"][0], texttype=TEXT["tm1"][1]))
+        top.add(gdstk.Label(ports["a"], (half.gx(0.0), 2 * PITCH), layer=TEXT["tm1"][0], texttype=TEXT["tm1"][1]))
 
     edge = HALF_OFFSET + 3.5 * PITCH
     shared(top, halves, -edge, edge)
