@@ -82,16 +82,16 @@ Three command benches run the model through `model/run_model.py`. convert trims 
 
 ### Core layout
 
-`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels.
+`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels. Node A leaves the array on Metal3 and Metal4 down one channel beside the centre column, between a Metal4 vss line and under Metal5 vss strips, and Metal5 vss strips stand between the S2 units and the Cs plates; the array bus carries the Cs left-plate and Cf far-plate tracks on Metal2 under a Metal3 vss plate. The nets that move while node A holds a charge (the Cs left plates, the outputs and the switches' gate lines) then couple into each node A by 0.343 fF, into n1 by 0.103 fF and into n0 by 0.055 fF, within the plan's 0.35 fF (architecture plan, Layout).
 
 ![core layout](doc/core_layout.png)
 
 | item | value |
 |---|---|
-| size | 263.0 um x 211.2 um, 0.056 mm2 |
-| n1, each half | 16.7 fF, of which 4.6 fF to the substrate |
-| n0, each half | 37.0 fF, of which 17.3 fF to the substrate |
-| node A, each half | 60.2 fF |
+| size | 263.0 um x 212.2 um, 0.056 mm2 |
+| n1, each half | 17.2 fF, of which 5.6 fF to the substrate |
+| n0, each half | 39.1 fF, of which 19.9 fF to the substrate |
+| node A, each half | 51.7 fF |
 | outp, outn | 33.3 fF, 34.0 fF |
 
 The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The part to the substrate exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.48 um and bit 2 is 12.52 um, so that bit 1 weighs half of bit 2 after trim; the termination is 11.2 um, and the trim capacitors 1.41 um, two of 1.4 um and four of 1.29 um, all set from the extracted core. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.

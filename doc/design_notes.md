@@ -36,6 +36,9 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **n1 carries 15.4 fF in the extraction against the plan's 0.5 fF.** Most of it is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The other 4.8 fF goes to the substrate, because the extraction takes each top plate's TopMetal1 to the substrate as if no bottom plate lay under it. The fringe to node A adds to S2, so S2's units are drawn at 12.45 um rather than 12.5 um to keep bit 1 at half the MSB. The part to the substrate does not scale with the MIM corners, and it moves the width of code 255 between slow_cold and fast_hot by about 1.1 LSB, which the trim covers.
 - **With the drawn core the width of code 255 was 2.3 LSB too wide at the mid trim code, and the trim steps were 0.02 to 0.43 LSB and not monotonic.** n0 carries 37 fF of wiring, half of it to the substrate, and every trim plate joins n0 with its own 3 to 7 fF of wiring and switch junctions when its bit is off. A bit's weight is then its capacitor less that overhead, and resizing the capacitors also moved the trim wires, so their coupling changed with each try. The trim capacitors now sit on fixed sites, so that a new size leaves every wire where it was, and the weights were measured at two sizes to find each plate's overhead. The termination is 11.2 um, and the trim capacitors are 1.41 um, two of 1.4 um and four of 1.29 um. The eight codes span -0.89 to +0.91 LSB at tt in steps of 0.11 to 0.35 LSB, and the best code is within 0.13 LSB at every corner (core configuration, extracted). Plate-to-plate coupling still makes two bits together weigh about 0.15 LSB less than their sum, so the steps are not uniform.
 - **Shields between the trim plates on the array bus made the trim worse.** They cut the plate-to-plate coupling but added 2 to 3 fF to ground on each plate, which subtracts from the weight of an off bit, and bit 1 dropped to a quarter of bit 0's weight. They were kept, and the capacitors were sized with them.
+- **Node A of each half took 4.2 fF from nets that move while it holds a charge, against the plan's 0.35 fF.** The residue sample moves the Cs left plates to the opposite output with Cs's right plates off node A, so that charge moved the held residue by several millivolts (see Converter and controller). The extraction gave 3.23 fF from Cs7's left plates and 0.68 fF from Cs1's, the rest from the outputs and the node-A switches' gate lines; n0 took 1.32 fF from Cs1's left plates and Cf's far plate. The causes were node A's TopMetal1 trunk, which ran 1.5 to 2.5 um from the Metal5 edges of Cs7 and Cs1; the S2 bottom plates, which faced Cs7 and Cs1 across 5 um channels; n0's route beside Cs1, Cf and Cs7; and node A's and n0's Metal4 columns, which crossed the Cs-left and Cf-far tracks of the array bus. Node A now leaves the array on Metal3 and Metal4 down one channel beside the centre column, with a Metal4 vss line beside it and Metal5 vss strips above; each Cf joins its S2 unit across a row channel, bit 2 joins over the centre column, and Metal5 vss strips stand between the S2 bottom plates and the Cs plates. The bus's Cs-left and Cf-far tracks run on Metal2 under a Metal3 vss plate. With these, node A takes 0.343 fF from the moving nets, most of it from its own three switches (0.073 fF from the output and about 0.19 fF from their gate lines), n1 0.103 fF and n0 0.055 fF, in each half (`signoff extract signoff/core.toml core`, then `tools/net_loads.py`). Node A's coupling to its own Cf far plate, 2.80 fF, belongs to Cf and is weighed with it. No size changed, and the best trim code stays within 0.074 LSB at every corner (core configuration).
+  - The extraction shields a fringe only with a shape nearer the edge on the coupled net's own layer, or on a layer between the two: a vss Metal5 strip under a TopMetal1 line left 0.76 of 1.05 fF from a Metal5 plate 2 um away. A TopMetal2 trunk over a TopMetal1 vss strip still took 1.6 aF/um from each plate edge it passed, about 0.5 fF along the old route, and was not kept. A coaxial Metal3 trunk on the old route would have added about 25 fF to vss on node A and was not built.
+  - Separate openings in the Metal3 vss plate round vias closer than 2 um left Metal3 slivers (M3.a), so such vias share one opening. Vss strips 0.6 um from the plates failed M5.f beside bit 2's 12.52 um plate and keep 0.7 um. Swapping the unity switch's columns raised the output's coupling to node A to 0.21 fF and was reverted.
 
 ## Rule measurements
 
