@@ -63,6 +63,23 @@ convert: rtl
 edges: rtl gds
 	$(PYTHON) tools/edges.py --out build/edges --table build/edges/edges.md
 
+# The model's residue terms for a mismatch sample against the transfer bench run on that sample, on
+# three samples at tt, outside CI. The configuration holds a row with samples, so it is written into
+# build/, not signoff/, whose every configuration CI runs.
+.PHONY: split
+build/split/split.toml: signoff/tracyc.toml
+	mkdir -p build/split
+	printf '%s\n' 'include = "signoff/tracyc.toml"' 'name = "split"' '' \
+	  '[[bench]]' 'name = "split"' 'command = "python3 model/run_model.py split"' \
+	  'cell = ["core", "ota", "comparator", "bias", "vcm"]' 'minutes = 10' '' \
+	  '[[spec]]' 'name = "transfer_split"' 'figure = "split.split_lsb"' 'max = 0.02' 'unit = "LSB"' \
+	  'samples = 3' 'corners = ["tt"]' \
+	  'reason = "a check of the model'"'"'s split on a few samples, outside CI"' \
+	  'about = "residue terms of a mismatch sample, the model'"'"'s split against the transfer bench on the sample, referred to the input"' > $@
+
+split: rtl gds build/split/split.toml
+	signoff sim build/split/split.toml split --corner tt --samples 3 --out build/split/run
+
 .PHONY: crossings
 crossings: rtl gds
 	$(PYTHON) tools/crossings.py run --out build/crossings

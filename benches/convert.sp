@@ -82,8 +82,11 @@ end
 let t_stop = 103u + shift_us*1u
 
 * The step may grow to 50 ns between edges. The default cap of one print step, 10 ns, cost a fifth
-* more CPU time and moved no strobe voltage by more than 0.15 mV.
-tran 10n $&t_stop 0 50n uic
+* more CPU time and moved no strobe voltage by more than 0.15 mV. The first step follows the print
+* step: with 10 ns, conversions at trim code 1 stopped with "timestep too small" 8.7 ns into the
+* start-up; with 1 ns they run through, and their reads agree within 5 uV with a run whose trim lines
+* ramp up over 20 ns.
+tran 1n $&t_stop 0 50n uic
 
 * DOUT of the judged conversion updates when its cycle 98 begins
 let t_start = shift_us*1u

@@ -17,15 +17,6 @@ TIMEOUT_S = 120
 KNOWN_LINE = re.compile(r"^(info: .*|error: .*|\S+: \$finish called at \d+ \(1ps\))$")
 
 
-def ideal_parameters():
-    """Ladder levels of (code - 4) x 0.4 V at every trim code, an exact residue gain and an OTA
-    that neither errs nor slows, so that the model converts as the ideal quantiser."""
-    parameters = {f"level_t{trim}_{code}": (code - 4) * 0.4 for trim in range(8) for code in range(8)}
-    parameters.update(step_v=1.6, residue_gain=8.0, ota_gain=1e12, unity_gain_hz=1e9,
-                      ota_offset_v=0.0, comparator_offset_v=0.0)
-    return parameters
-
-
 def build_bench(tree, folder):
     target = folder / "logic.vvp"
     command = ["iverilog", "-g2012", "-o", str(target)] + [str(tree / source) for source in SOURCES]
@@ -78,7 +69,7 @@ def main(argv):
         folder.mkdir(parents=True, exist_ok=True)
         bench = build_bench(arguments.tree.resolve(), folder)
         parameters = folder / "parameters.txt"
-        run_model.write_parameters(ideal_parameters(), parameters)
+        run_model.write_parameters(run_model.ideal_parameters(), parameters)
         output = run_bench(bench, parameters, folder)
         figures = read_figures(output)
     except (run_model.BenchError, OSError) as error:

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import trace  # noqa: E402
+import transfer  # noqa: E402
 import trim  # noqa: E402
 
 LSB_MV = 6.25
@@ -20,6 +21,9 @@ TRIM_VDDD = 1.2
 
 # five halvings of an LSB/4 bracket find each edge to LSB/128
 EDGE_PASSES = 5
+
+# the transfer bench's trim code where the ladder run holds every code
+TRANSFER_TRIM = 4
 
 MODEL_SOURCES = [
     "model/tracyc_model.sv",
@@ -34,6 +38,7 @@ MODEL_SOURCES = [
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 LADDER_INFO = re.compile(
     r"^info: trim (\d), levels((?: \S+){8}) V, step (\S+) V, gain (\S+), code 255 width error (\S+) LSB$")
+LADDER_FIRST = re.compile(r"^info: trim (\d), phase 1 levels((?: \S+){8}) V, step (\S+) V$")
 
 
 class BenchError(RuntimeError):
@@ -64,8 +69,9 @@ def parse_figures(text):
 
 
 def parse_ladder(text):
-    """Ladder levels in V for each trim code the run stepped through, with step and gain."""
-    trims = {}
+    """Ladder levels in V for each trim code the run stepped through, with Cs7's right plates on node A
+    as in phases 2 and 3 (levels, step, gain) and on VCM as in phase 1 (first_levels, first_step_v)."""
+    trims, first = {}, {}
     for line in text.splitlines():
         match = LADDER_INFO.match(line.strip())
         if match:
@@ -73,11 +79,18 @@ def parse_ladder(text):
             trims[int(match.group(1))] = {
                 "levels": levels, "step_v": float(match.group(3)), "gain": float(match.group(4)),
                 "width_error": float(match.group(5))}
+        match = LADDER_FIRST.match(line.strip())
+        if match:
+            first[int(match.group(1))] = ([float(value) for value in match.group(2).split()], float(match.group(3)))
     if not trims:
         raise BenchError("the ladder run printed no levels")
+    if set(first) != set(trims):
+        raise BenchError(f"phase-1 levels of trim codes {sorted(first)} beside levels of {sorted(trims)}")
     for code, values in trims.items():
-        if not all(math.isfinite(level) for level in values["levels"]) or values["levels"][4] != 0:
-            raise BenchError(f"trim {code}: implausible ladder levels {values['levels']}")
+        values["first_levels"], values["first_step_v"] = first[code]
+        for name in ["levels", "first_levels"]:
+            if not all(math.isfinite(level) for level in values[name]) or values[name][4] != 0:
+                raise BenchError(f"trim {code}: implausible ladder levels {values[name]}")
     return trims
 
 
@@ -163,18 +176,82 @@ def check_trim_codes(ladder, trim_code):
         raise BenchError(f"the ladder run gave trim codes {sorted(ladder)}, not {sorted(expected)}")
 
 
-def model_parameters(ladder, amplifier):
-    """One file's worth: the levels of every trim code in the ladder run, its step and gain, and the
-    amplifier figures."""
+def ladder_terms(values):
+    """Residue paths as the ladder bench weighs them: the sample holds the residue, and the transfer
+    scales it by Cs1 + Cs7 over Cf below Cs1's step."""
+    terms = {}
+    for path in (1, 2):
+        terms |= {f"sample_gain_{path}": 1.0, f"sample_offset_{path}_v": 0.0,
+                  f"transfer_gain_{path}": values["gain"], f"transfer_offset_{path}_v": values["step_v"]}
+    return terms
+
+
+def model_parameters(ladder, amplifier, terms=None):
+    """One file's worth: the levels of every trim code in the ladder run in both arrangements, the
+    phase-1 step, the residue paths' terms (the ladder bench's unless given), and the amplifier figures."""
     parameters = {}
     for code, values in sorted(ladder.items()):
         for index, level in enumerate(values["levels"]):
             parameters[f"level_t{code}_{index}"] = level
+        for index, level in enumerate(values["first_levels"]):
+            parameters[f"first_level_t{code}_{index}"] = level
     reference = next(iter(ladder.values()))
-    parameters["step_v"] = reference["step_v"]
-    parameters["residue_gain"] = reference["gain"]
+    parameters["first_step_v"] = reference["first_step_v"]
+    parameters.update(terms or ladder_terms(reference))
     parameters.update(amplifier)
     return parameters
+
+
+def ideal_parameters(**changes):
+    """Ladder levels of (code - 4) x 0.4 V at every trim code in both arrangements, exact residue
+    paths and an OTA that neither errs nor slows: the model converts as the ideal quantiser."""
+    parameters = {}
+    for trim_code in trim.TRIM_CODES:
+        for code in range(8):
+            parameters[f"level_t{trim_code}_{code}"] = (code - 4) * 0.4
+            parameters[f"first_level_t{trim_code}_{code}"] = (code - 4) * 0.4
+    parameters["first_step_v"] = 1.6
+    parameters.update(ladder_terms({"gain": 8.0, "step_v": 1.6}))
+    parameters.update(ota_gain=1e12, unity_gain_hz=1e9, ota_offset_v=0.0, comparator_offset_v=0.0)
+    parameters.update(changes)
+    return parameters
+
+
+def nominal_header(header, folder, name):
+    """The same corner and conditions without mismatch: each of the kit's mismatch libraries replaced
+    by its plain one. Returns the header's path and whether it had any mismatch."""
+    text, count = re.subn(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", Path(header).read_text(), flags=re.MULTILINE)
+    path = folder / name
+    path.write_text(text)
+    return path, count > 0
+
+
+def residue_terms(folder, header, netlist, ladder, trim_code, amplifier):
+    """The residue paths' terms at the header's conditions, from the transfer bench on this corner and
+    sample: the charge ratios of the converter's own switch sequence, with the OTA's static error and
+    offset taken out, and the ladder's levels of the same run for the next phases' inputs."""
+    reads = transfer.parse_transfer(block_run("transfer", "transfer", header, netlist, folder, {"trim_code": trim_code}))
+    return transfer.transfer_terms(reads, ladder[trim_code]["levels"], amplifier["ota_gain"], amplifier["ota_offset_v"])
+
+
+def split_terms(folder, header, netlist, ladder, trim_code, amplifier):
+    """A sample's terms as the bench without mismatch would give them: its charge ratios beyond the
+    ladder bench's taken as they are, with this sample's ladder ratios. The nominal core and OTA are
+    symmetric, so their run has no OTA offset."""
+    folder.mkdir(parents=True, exist_ok=True)
+    plain, _ = nominal_header(header, folder, "header_nominal.spice")
+    nominal = ladder_figures(folder / "nominal", plain, netlist, trim_code)
+    reads = transfer.parse_transfer(block_run("transfer", "transfer", plain, netlist, folder, {"trim_code": trim_code}))
+    measured = transfer.transfer_terms(reads, nominal[trim_code]["levels"], amplifier["ota_gain"], 0.0)
+    reference, own = ladder_terms(nominal[trim_code]), ladder_terms(ladder[trim_code])
+    terms = {}
+    for path in (1, 2):
+        gain, offset = f"transfer_gain_{path}", f"transfer_offset_{path}_v"
+        terms[f"sample_gain_{path}"] = measured[f"sample_gain_{path}"]
+        terms[f"sample_offset_{path}_v"] = measured[f"sample_offset_{path}_v"]
+        terms[gain] = own[gain] * measured[gain] / reference[gain]
+        terms[offset] = own[offset] + measured[offset] - reference[offset]
+    return terms
 
 
 def write_parameters(parameters, path):
@@ -250,19 +327,61 @@ def trimmed_parameters(settings, folder):
     amplifier = amplifier_figures(folder / "blocks", header, netlist)
     ota_noise_v = amplifier.pop("ota_noise_v")
     same_conditions = float(settings["SIGNOFF_TEMP"]) == TRIM_TEMP and float(settings["SIGNOFF_VDD"]) == TRIM_VDD
-    trim_ladder = ladder_figures(folder / "at_trim", header if same_conditions else trim_header(header, folder), netlist)
-    write_parameters(model_parameters(trim_ladder, amplifier), folder / "parameters_trim.txt")
+    header_at_trim = header if same_conditions else trim_header(header, folder)
+    trim_ladder = ladder_figures(folder / "at_trim", header_at_trim, netlist)
+    trim_terms = residue_terms(folder / "at_trim", header_at_trim, netlist, trim_ladder, TRANSFER_TRIM, amplifier)
+    write_parameters(model_parameters(trim_ladder, amplifier, trim_terms), folder / "parameters_trim.txt")
     chosen = pick_trim(model, folder / "parameters_trim.txt", folder)
     if same_conditions:
         ladder = {chosen: trim_ladder[chosen]}
+        terms = trim_terms
     else:
         ladder = ladder_figures(folder / "blocks", header, netlist, chosen)
-    parameters = model_parameters(ladder, amplifier)
+        terms = residue_terms(folder / "blocks", header, netlist, ladder, chosen, amplifier)
+    parameters = model_parameters(ladder, amplifier, terms)
     write_parameters(parameters, folder / "parameters.txt")
-    for name in ["step_v", "residue_gain", "ota_gain", "unity_gain_hz", "ota_offset_v", "comparator_offset_v"]:
+    for name in ["first_step_v", "sample_gain_1", "sample_offset_1_v", "transfer_gain_1", "transfer_offset_1_v",
+                 "sample_gain_2", "sample_offset_2_v", "transfer_gain_2", "transfer_offset_2_v",
+                 "ota_gain", "unity_gain_hz", "ota_offset_v", "comparator_offset_v"]:
         print(f"info: model {name} {parameters[name]:.6g}")
     print(f"trim_code = {chosen}")
     return model, folder / "parameters.txt", chosen, ota_noise_v
+
+
+def split_effect(direct, split):
+    """The largest difference between two sets of residue terms, as it moves the next phase's input
+    over residues of 0 to 0.4 V, referred to the converter's input in LSB: path 1 divided by 8, path 2
+    by 64."""
+    worst = 0.0
+    for path, divisor in ((1, 8), (2, 64)):
+        for residue_v in (0.0, 0.4):
+            inputs = []
+            for terms in (direct, split):
+                held = terms[f"sample_gain_{path}"] * residue_v + terms[f"sample_offset_{path}_v"]
+                inputs.append(terms[f"transfer_offset_{path}_v"] - terms[f"transfer_gain_{path}"] * held)
+            worst = max(worst, abs(inputs[0] - inputs[1]) / divisor / (LSB_MV / 1000))
+    return worst
+
+
+def split_job(settings, folder):
+    """The transfer bench on this mismatch sample against the terms that a run of the bench without
+    mismatch, once per corner, would give it with this sample's ladder ratios. The model takes the
+    sample's own, because the bench costs the same in either case: runs share no results."""
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    _, mismatched = nominal_header(header, folder, "header_nominal.spice")
+    if not mismatched:
+        raise BenchError("the split compares a mismatch sample with the nominal core; this run has no mismatch")
+    amplifier = amplifier_figures(folder / "blocks", header, netlist)
+    ladder = ladder_figures(folder / "blocks", header, netlist, TRANSFER_TRIM)
+    reads = transfer.parse_transfer(block_run("transfer", "transfer", header, netlist, folder / "blocks",
+                                              {"trim_code": TRANSFER_TRIM}))
+    direct = transfer.transfer_terms(reads, ladder[TRANSFER_TRIM]["levels"], amplifier["ota_gain"],
+                                     amplifier["ota_offset_v"])
+    split = split_terms(folder / "split", header, netlist, ladder, TRANSFER_TRIM, amplifier)
+    for name in direct:
+        print(f"info: {name}: sample's own bench {direct[name]:.7g}, split {split[name]:.7g}")
+    print(f"split_lsb = {split_effect(direct, split):.4f}")
+    return 0
 
 
 def transition_levels(model, parameters, trim_code, folder, passes=EDGE_PASSES):
@@ -403,7 +522,7 @@ def read_parameters(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="the real-number model with block figures of this corner and sample")
-    parser.add_argument("job", choices=["parameters", "convert", "linearity", "spectrum"])
+    parser.add_argument("job", choices=["parameters", "convert", "linearity", "spectrum", "split"])
     arguments = parser.parse_args(argv)
     try:
         settings = environment()
@@ -415,8 +534,10 @@ def main(argv):
             return convert_job(settings, folder)
         if arguments.job == "spectrum":
             return spectrum(settings, folder)
+        if arguments.job == "split":
+            return split_job(settings, folder)
         return linearity(settings, folder)
-    except (BenchError, trim.RecordError, OSError) as error:
+    except (BenchError, trim.RecordError, transfer.TransferError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -31,10 +31,16 @@ module tracyc_model (
   localparam real BetaFirst = 0.26;
   localparam real BetaResidue = 0.092;
 
-  // block figures, read from the parameter file
+  // block figures, read from the parameter file: the ladder's levels with Cs7's right plates on VCM
+  // in phase 1 and on node A in phases 2 and 3, and for each residue path (1: phase 1 into phase 2,
+  // 2: phase 2 into phase 3) the residue sample's and the transfer's gain and offset
+  real level_first[8][8];
   real level[8][8];
-  real step_v;
-  real residue_gain;
+  real step_first_v;
+  real sample_gain[1:2];
+  real sample_offset_v[1:2];
+  real transfer_gain[1:2];
+  real transfer_offset_v[1:2];
   real ota_gain;
   real ota_offset_v;
   real unity_gain_hz;
@@ -54,6 +60,7 @@ module tracyc_model (
   real phase_input;
   real residue_v;
   real beta;
+  integer phase;
 
   function automatic real output_now();
     return out_target + (out_start - out_target) * $exp(-($realtime - out_since_ns) / tau_ns);
@@ -73,8 +80,17 @@ module tracyc_model (
 
   // y = u - L(trim, D), the ladder level of code D referred to the output through Cf
   task automatic follow_ladder();
-    if (level[trim][bit_high] == Missing) $fatal(1, "no ladder level for trim %0d code %0d", trim, bit_high);
-    move_output(held_output(phase_input - level[trim][bit_high], beta), beta);
+    real ladder_v;
+    ladder_v = phase == 1 ? level_first[trim][bit_high] : level[trim][bit_high];
+    if (ladder_v == Missing) $fatal(1, "no ladder level for trim %0d code %0d in phase %0d", trim, bit_high, phase);
+    move_output(held_output(phase_input - ladder_v, beta), beta);
+  endtask
+
+  // the output held while Cs takes the residue
+  task automatic hold_output(real held_v);
+    out_start = held_v;
+    out_target = held_v;
+    out_since_ns = $realtime;
   endtask
 
   // parameter file
@@ -88,7 +104,10 @@ module tracyc_model (
     integer trim_code;
     integer code;
     count = 0;
-    foreach (level[trim_code, code]) level[trim_code][code] = Missing;
+    foreach (level[trim_code, code]) begin
+      level[trim_code][code] = Missing;
+      level_first[trim_code][code] = Missing;
+    end
     sample_noise_v = 0.0;
     ota_noise_v = 0.0;
     noise_seed = 1;
@@ -104,13 +123,14 @@ module tracyc_model (
       end
     end
     $fclose(file);
-    if (count != 6) $fatal(1, "%0s holds %0d of the six block figures", path, count);
+    if (count != 13) $fatal(1, "%0s holds %0d of the 13 block figures", path, count);
     out_start = ota_offset_v;
     out_target = ota_offset_v;
     out_since_ns = 0.0;
     tau_ns = 1.0;
     beta = 1.0;
     phase_input = 0.0;
+    phase = 1;
     residue_v = 0.0;
     sampled_v = 0.0;
     cmp = 1'b0;
@@ -120,23 +140,34 @@ module tracyc_model (
   function automatic integer read_parameter(logic [8*32:1] name, real value);
     integer trim_code;
     integer code;
+    integer start;
     string text;
     string trim_digit;
     string code_digit;
     text = $sformatf("%0s", name);
-    // level_tT_D; %d would read the underscore as part of a number
-    if (text.len() == 10 && text.substr(0, 6) == "level_t" && text.substr(8, 8) == "_") begin
-      trim_digit = text.substr(7, 7);
-      code_digit = text.substr(9, 9);
+    // level_tT_D and first_level_tT_D; %d would read the underscore as part of a number
+    start = text.len() - 10;
+    if ((start == 0 || (start == 6 && text.substr(0, 5) == "first_")) &&
+        text.substr(start, start + 6) == "level_t" && text.substr(start + 8, start + 8) == "_") begin
+      trim_digit = text.substr(start + 7, start + 7);
+      code_digit = text.substr(start + 9, start + 9);
       trim_code = trim_digit.atoi();
       code = code_digit.atoi();
       if ($sformatf("%0d%0d", trim_code, code) != {trim_digit, code_digit} || trim_code > 7 || code > 7)
         $fatal(1, "no ladder level %0s", text);
-      level[trim_code][code] = value;
+      if (start == 0) level[trim_code][code] = value;
+      else level_first[trim_code][code] = value;
       return 0;
     end
-    if (name == "step_v") step_v = value;
-    else if (name == "residue_gain") residue_gain = value;
+    if (name == "first_step_v") step_first_v = value;
+    else if (name == "sample_gain_1") sample_gain[1] = value;
+    else if (name == "sample_gain_2") sample_gain[2] = value;
+    else if (name == "sample_offset_1_v") sample_offset_v[1] = value;
+    else if (name == "sample_offset_2_v") sample_offset_v[2] = value;
+    else if (name == "transfer_gain_1") transfer_gain[1] = value;
+    else if (name == "transfer_gain_2") transfer_gain[2] = value;
+    else if (name == "transfer_offset_1_v") transfer_offset_v[1] = value;
+    else if (name == "transfer_offset_2_v") transfer_offset_v[2] = value;
     else if (name == "ota_gain") ota_gain = value;
     else if (name == "ota_offset_v") ota_offset_v = value;
     else if (name == "unity_gain_hz") unity_gain_hz = value;
@@ -168,19 +199,24 @@ module tracyc_model (
   // phase 1 transfer: Cs1's left plates to VCM, u = vin Cs1 / Cf
   always @(posedge cs1_left_vcm) begin
     beta = BetaFirst;
-    phase_input = sampled_v * step_v / 1.6;
+    phase = 1;
+    phase_input = sampled_v * step_first_v / 1.6;
     follow_ladder();
   end
 
-  // residue held on Cs1 and Cs7, crossed, which cancels the OTA's offset
+  // Residue held on Cs1 and Cs7, crossed, which cancels the OTA's offset. The sample moves Cs's left
+  // plates, and what couples from them into node A moves the held output: r' = g r + o.
   always @(negedge cs_to_residue) begin
-    residue_v = output_now() - ota_offset_v;
+    if (phase < 1 || phase > 2) $fatal(1, "a residue sample in phase %0d", phase);
+    residue_v = sample_gain[phase] * (output_now() - ota_offset_v) + sample_offset_v[phase];
+    hold_output(residue_v + ota_offset_v);
   end
 
-  // phase 2 and 3 transfer: u = 1.6 V - 8 r through Cs1's reference step and the gain of Cs1 + Cs7 over Cf
+  // phase 2 and 3 transfer: u = 1.6 V - 8 r' through Cs1's reference step and the gain of Cs1 + Cs7 over Cf
   always @(posedge cs1_to_ref) begin
     beta = BetaResidue;
-    phase_input = step_v - residue_gain * residue_v;
+    phase_input = transfer_offset_v[phase] - transfer_gain[phase] * residue_v;
+    phase = phase + 1;
     follow_ladder();
   end
 

@@ -4,9 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import run_model  # noqa: E402
-
 RESIDUES = 3
 FEEDBACK_RESIDUE = 0.092
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -90,6 +87,8 @@ def main(argv):
     parser.add_argument("ota_log")
     parser.add_argument("--trim", type=int, default=4)
     arguments = parser.parse_args(argv)
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import run_model
     try:
         reads = parse_transfer(Path(arguments.transfer_log).read_text())
         ladder = run_model.parse_ladder(Path(arguments.ladder_log).read_text())

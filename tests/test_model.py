@@ -14,12 +14,7 @@ CASES = Path(__file__).parent / "cases"
 LSB_MV = 6.25
 
 
-def ideal_parameters(**changes):
-    parameters = {f"level_t{trim}_{code}": (code - 4) * 0.4 for trim in range(8) for code in range(8)}
-    parameters.update(step_v=1.6, residue_gain=8.0, ota_gain=1e12, unity_gain_hz=1e9,
-                      ota_offset_v=0.0, comparator_offset_v=0.0)
-    parameters.update(changes)
-    return parameters
+ideal_parameters = run_model.ideal_parameters
 
 
 @pytest.fixture(scope="module")
@@ -53,17 +48,55 @@ def test_comparator_offset_moves_the_phase_1_thresholds(model, tmp_path):
 
 
 def test_ladder_level_of_the_trim_code_in_use(model, tmp_path):
-    # code 3's level 5 mV lower at trim 6 alone moves the -400 mV threshold down by 5 mV
-    parameters = ideal_parameters(level_t6_3=-0.405)
+    # code 3's phase-1 level 5 mV lower at trim 6 alone moves the -400 mV threshold down by 5 mV
+    parameters = ideal_parameters(first_level_t6_3=-0.405)
     assert codes(model, tmp_path, parameters, [-403.0], trim_code=6) == [192]
     assert codes(model, tmp_path, parameters, [-403.0], trim_code=5) == [191]
+
+
+def test_each_arrangement_serves_its_own_phases(model, tmp_path):
+    # The same level in the arrangement of phases 2 and 3 leaves the phase-1 threshold, and moves
+    # phase 2's threshold of code 3 from -400 to -405 mV. 250.3 mV leaves phase 2 with -402.4 mV,
+    # which then reaches code 3, and reads 295 in place of 296.
+    phases_2_and_3 = ideal_parameters(level_t6_3=-0.405)
+    phase_1 = ideal_parameters(first_level_t6_3=-0.405)
+    assert codes(model, tmp_path, phases_2_and_3, [-403.0, 250.3], trim_code=6) == [191, 295]
+    assert codes(model, tmp_path, phase_1, [-403.0, 250.3], trim_code=6) == [192, 296]
 
 
 def test_residue_gain_error_shows_in_the_fine_codes(model, tmp_path):
     # with a residue gain of 7.9, phase 2 falls short by 1.25 %: 395 mV of phase-1 residue reads as
     # 390 mV in place of 395 mV, one fine code lower
     assert codes(model, tmp_path, ideal_parameters(), [395.0]) == [319]
-    assert codes(model, tmp_path, ideal_parameters(residue_gain=7.9), [395.0]) == [318]
+    assert codes(model, tmp_path, ideal_parameters(transfer_gain_1=7.9), [395.0]) == [318]
+
+
+@pytest.mark.parametrize("offset_v, level_mv, ideal, moved", [(0.003, 393.0, 318, 319), (-0.003, 394.5, 319, 318)])
+def test_sample_offset_moves_the_held_residue(model, tmp_path, offset_v, level_mv, ideal, moved):
+    # 3 mV added to the first residue is 0.48 LSB at the input
+    assert codes(model, tmp_path, ideal_parameters(), [level_mv]) == [ideal]
+    assert codes(model, tmp_path, ideal_parameters(sample_offset_1_v=offset_v), [level_mv]) == [moved]
+    assert codes(model, tmp_path, ideal_parameters(sample_offset_2_v=offset_v), [level_mv]) == [ideal]
+
+
+def test_terms_of_the_second_path_act_in_phase_3(model, tmp_path):
+    # 256 mV leaves phase 2 with a residue of 352 mV and phase 3 with -1.216 V, 16 mV below the
+    # threshold of code 1; a second-path gain of 7.95 or a step 20 mV higher crosses it, a step 20 mV
+    # lower does not, and a first-path step 4 mV lower crosses it through phase 2's residue
+    assert codes(model, tmp_path, ideal_parameters(), [256.0]) == [296]
+    assert codes(model, tmp_path, ideal_parameters(transfer_gain_2=7.95), [256.0]) == [297]
+    assert codes(model, tmp_path, ideal_parameters(transfer_offset_2_v=1.62), [256.0]) == [297]
+    assert codes(model, tmp_path, ideal_parameters(transfer_offset_2_v=1.58), [256.0]) == [296]
+    assert codes(model, tmp_path, ideal_parameters(transfer_offset_1_v=1.596), [256.0]) == [297]
+
+
+def test_the_trace_holds_the_sampled_residue(model, tmp_path):
+    path = tmp_path / "parameters.txt"
+    trace_file = tmp_path / "trace.txt"
+    run_model.write_parameters(ideal_parameters(sample_gain_1=0.99, sample_offset_1_v=0.002), path)
+    run_model.convert(model, path, [-8.455], 4, tmp_path, "run", trace_file)
+    reads = run_model.trace.model_reads(trace_file.read_text())
+    assert reads[3] == pytest.approx(0.99 * 0.391545 + 0.002, abs=1e-6)
 
 
 def test_missing_parameter_fails(model, tmp_path):
@@ -73,9 +106,11 @@ def test_missing_parameter_fails(model, tmp_path):
         codes(model, tmp_path, parameters, [0.0])
 
 
-def test_missing_level_of_the_trim_code_fails(model, tmp_path):
+@pytest.mark.parametrize("name", ["first_level_t2_5", "level_t2_6"])
+def test_missing_level_of_the_trim_code_fails(model, tmp_path, name):
+    # 300 mV tries code 5 in phase 1 and code 6 in phase 3
     parameters = ideal_parameters()
-    del parameters["level_t2_5"]
+    del parameters[name]
     assert codes(model, tmp_path, parameters, [3.0], trim_code=3) == [256]
     with pytest.raises(run_model.BenchError):
         codes(model, tmp_path, parameters, [300.0], trim_code=2)
@@ -89,15 +124,16 @@ def test_unknown_parameter_fails(model, tmp_path):
 def test_ladder_levels_are_read_for_every_trim_code():
     ladder = run_model.parse_ladder((CASES / "model_ladder_run.log").read_text())
     assert sorted(ladder) == list(range(8))
-    assert ladder[3]["levels"][3] == pytest.approx(-0.399932)
-    assert ladder[7]["gain"] == pytest.approx(7.99138, abs=1e-4)
+    assert ladder[3]["levels"][3] == pytest.approx(-0.400156)
+    assert ladder[3]["first_levels"][3] == pytest.approx(-0.403117)
+    assert ladder[3]["first_step_v"] == pytest.approx(1.59992)
+    assert ladder[7]["gain"] == pytest.approx(7.99572, abs=1e-4)
 
 
 def test_garbled_ladder_line_fails():
-    ladder = run_model.parse_ladder((CASES / "model_ladder_garbled.log").read_text())
-    assert 3 not in ladder
-    with pytest.raises(run_model.BenchError):
-        run_model.check_trim_codes(ladder, None)
+    # trim 3's phase-1 line has lost its mid-scale level
+    with pytest.raises(run_model.BenchError, match="phase-1 levels"):
+        run_model.parse_ladder((CASES / "model_ladder_garbled.log").read_text())
 
 
 def test_figures_and_errors_of_a_run():
@@ -127,7 +163,7 @@ def trim_ladder(centre, **changes):
     # so only the centre spans two LSB with code 256
     parameters = ideal_parameters(**changes)
     for trim_code in range(8):
-        parameters[f"level_t{trim_code}_3"] = -0.4 + 0.003 * (trim_code - centre)
+        parameters[f"first_level_t{trim_code}_3"] = -0.4 + 0.003 * (trim_code - centre)
     return parameters
 
 
@@ -179,7 +215,35 @@ def test_transition_levels_follow_a_moved_threshold(model, tmp_path):
     # and leaves the edges beside it; with the sign swapped it moves up
     for shift_v in (-0.002, 0.002):
         path = tmp_path / "parameters.txt"
-        run_model.write_parameters(ideal_parameters(level_t4_3=-0.4 + shift_v), path)
+        run_model.write_parameters(ideal_parameters(first_level_t4_3=-0.4 + shift_v), path)
         edges, _ = run_model.transition_levels(model, path, 4, tmp_path)
         assert edges[191] == pytest.approx(-400.0 + shift_v * 1000, abs=0.01 * LSB_MV)
         assert edges[190] == pytest.approx(-406.25, abs=0.01 * LSB_MV)
+
+
+def test_split_effect_refers_each_path_to_the_input():
+    ideal = run_model.ideal_parameters()
+    terms = {name: value for name, value in ideal.items() if name.startswith(("sample_", "transfer_"))}
+    assert run_model.split_effect(terms, terms) == 0.0
+
+    # 1 mV on the first transfer's offset is 1/8 mV at the input, 0.02 LSB; on the second, 1/64 mV
+    moved = terms | {"transfer_offset_1_v": terms["transfer_offset_1_v"] + 0.001}
+    assert run_model.split_effect(terms, moved) == pytest.approx(0.02)
+    moved = terms | {"transfer_offset_2_v": terms["transfer_offset_2_v"] - 0.001}
+    assert run_model.split_effect(moved, terms) == pytest.approx(0.0025)
+
+    # a sample gain 0.1 % high moves a 0.4 V residue by 0.4 mV, 3.2 mV at the next input, 0.064 LSB
+    moved = terms | {"sample_gain_1": 1.001}
+    assert run_model.split_effect(terms, moved) == pytest.approx(0.064)
+
+
+def test_nominal_header_drops_the_mismatch_libraries(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOShv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_tt\n.option seed=4\n")
+    path, mismatched = run_model.nominal_header(header, tmp_path, "plain.spice")
+    assert mismatched
+    assert path.read_text() == (".lib /kit/cornerMOShv.lib mos_tt\n.lib /kit/cornerCAP.lib cap_typ\n"
+                                ".lib /kit/cornerDIO.lib dio_tt\n.option seed=4\n")
+    _, again = run_model.nominal_header(path, tmp_path, "twice.spice")
+    assert not again

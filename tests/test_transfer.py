@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases"
 KNOWN = {
     "sample_gain_1": 1.0105, "sample_offset_1_v": 0.0004, "transfer_gain_1": 8.0372, "transfer_offset_1_v": 1.6168,
     "sample_gain_2": 0.9902, "sample_offset_2_v": -0.0027, "transfer_gain_2": 7.9504, "transfer_offset_2_v": 1.5962}
-LEVELS = [-1.59744, -1.20037, -0.799214, -0.402117, 0.0, 0.397074, 0.798228, 1.19533]
+LEVELS = [-1.60315, -1.20428, -0.80098, -0.402093, 0.0, 0.398864, 0.802167, 1.20106]
 
 
 def known_reads():
@@ -32,7 +32,7 @@ def test_reads_in_order_with_codes():
     reads = known_reads()
     assert [read["codes"] for read in reads] == [[2, 6, 6], [4, 4, 3], [6, 1, 1]]
     assert reads[1]["vin"] == pytest.approx(0.17195)
-    assert reads[2]["y2_held"] == pytest.approx(0.314136619)
+    assert reads[2]["y2_held"] == pytest.approx(0.318004097)
 
 
 def test_finite_gain_and_offset_come_off():
