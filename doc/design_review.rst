@@ -190,3 +190,66 @@ Findings on the first cut
      - The ladder and level_up benches ran in no row.
      - The ladder bench feeds the core's rows, and the level shifter runs at the crossings.
      - ``signoff run signoff/core.toml``, and ``make crossings``.
+
+Findings on the model against the drawn converter
+--------------------------------------------------
+
+A review converted inputs beside the lower edges of codes 255 and 383 on transistors and traced
+one conversion on the extracted core and on the schematic against the model's equations, and a
+second reading checked the plan's fix by hand. Their findings are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - high
+     - The drawn converter's held residue rose by 4.46 mV during the residue sample, because
+       node A took 3.23 fF from Cs7's left plates and 0.68 fF from Cs1's, and Cs left node A at
+       the edge that ended the last strobe; codes 255 and 383 were 1.6 and 1.9 LSB wide on
+       transistors with no mismatch.
+     - The core routes node A away from every net that moves during a hold, under vss shields
+       (0.343 fF in all), and the schedule keeps Cs on node A for a cycle after each search.
+     - The trace row on the convert bench (trace), pending; the logic bench's checks of the
+       schedule (logic_failures); ``make edges``.
+   * - 28
+     - high
+     - A read at 1.4 to 1.6 V differential carries the OTA's gain compression, which the
+       model's small-signal gain does not.
+     - The trace counts only reads within 0.8 V, the two residues always; the transfer bench
+       reads each phase input at the code that brings the output within 0.4 V.
+     - ``tools/trace.py`` and its tests; the transfer bench.
+   * - 29
+     - high
+     - The ladder bench weighed the levels with Cs7's right plates on node A, where phase 1 has
+       them on VCM.
+     - The ladder bench weighs the levels, Cf and Cs1's step in both arrangements, and the
+       model takes each in its own phases; code 255's upper edge comes from the phase-1
+       arrangement.
+     - The ladder bench in ``signoff run signoff/core.toml`` (trim_reach,
+       ladder_mismatch_sigma) and the trace row's phase-1 reads.
+   * - 30
+     - medium
+     - Reads taken at the same absolute times in a noisy model land early in a step.
+     - Eleven reads by cycle and edge from the model without noise; a decision that differs
+       before a read leaves the figure out.
+     - ``tools/trace.py`` and its tests, and the model's trace test.
+   * - 31
+     - medium
+     - One set of transfer terms serves neither residue path.
+     - A transfer bench runs both paths with the OTA in the loop and gives each path's sample
+       and transfer gain and offset as charge ratios.
+     - The transfer bench, ``model/transfer.py`` and its tests, and the trace row.
+   * - 32
+     - medium
+     - A transfer bench run for every mismatch sample would take CI past its time.
+     - The plan's split, one run without mismatch for each corner, needs a result shared
+       between runs, which the sign-off does not allow, so it costs as much as a run on the
+       sample; on three samples at tt it missed the sample's own bench by up to 0.052 LSB
+       (``make split``). Each run takes the bench on its own corner and sample.
+     - The CI time in the README.

@@ -54,6 +54,8 @@ bias --> ota         tracyc_digital (VDDD) --[sg13g2_buf_1]--[level_up]--> every
 
 A conversion runs continuously from the release of RST_N. Each phase searches a ladder code D from 0 to 7 so that the residue u - (D - 4) x 0.4 V lies in [0, 0.4 V). The controller assembles DOUT = 64 D1 + 8 (7 - D2) + D3 and updates DOUT with a one-cycle VALID at cycle 98. The schedule is that of the architecture plan (Conversion): a 22-cycle sample, 5 cycles of transfer and 12 of search in phase 1, and a residue sample, reset, transfer and search in phases 2 and 3. A switch closes on a rising clock edge and opens on a falling edge, so node-A switches open half a cycle before the plate switches move and the two switches of one plate never overlap.
 
+Cs stays on node A for the cycle after the last strobe of phases 1 and 2 (cycles 39 and 70), so that the comparator's kick has left node A before Cs leaves it, and the ladder holds the last trial code through that cycle. It moves to the decided code half a cycle after Cs has left node A, with the residue sample's plates (cycles 40 to 42 and 71 to 73), where node A's feedback factor is high and the step settles within the sample.
+
 RST_N may fall at any time. The controller returns at once to the first cycle of the sample with DOUT at 0 and VALID low. Two register stages pass the release on at the second rising edge, so a release next to a clock edge cannot leave the registers split between two cycles, and the conversion that starts from it is whole. A change of the input needs no reset, because the next sample takes the new input through the source impedance.
 
 ### Trim
@@ -72,13 +74,17 @@ The trim procedure (`tools/trim.py`) takes two measured input levels for each tr
 
 ### Model
 
-`model/tracyc_model.sv` stands in for the analog top beside the controller in Icarus. Each step is the charge equation of its phase: the sample on Cs1 with the OTA's offset stored, the ladder level of the code under test for the trim in use, the residue gain of Cs1 + Cs7 over Cf, the half-scale re-centering step, the OTA's finite gain in each closed loop, the comparator's offset, and the fraction of each transfer that has settled by the strobe from the OTA's unity-gain frequency and the feedback factor. Its parameters come from block simulations of the same corner and mismatch sample with the extracted core, never typed in: the ladder bench for the levels of all eight trim codes, the residue gain and the step; ota_open_loop for the gain, the unity-gain frequency and the OTA's offset, which its settling transient in unity feedback gives as the offset bench does; and the comparator bench's offset search. In the linearity runs of the CI job, one sample's block simulations and the trim took 41 to 62 CPU seconds, and the whole run about a minute.
+`model/tracyc_model.sv` stands in for the analog top beside the controller in Icarus. Each step is the charge equation of its phase: the sample on Cs1 with the OTA's offset stored; the ladder level of the code under test for the trim in use, from the phase-1 set in phase 1 and from the set of phases 2 and 3 after it; the residue sample, which holds g r + o of the output r with the OTA's offset taken out; the transfer, which gives the next phase the input O - G r' of the held residue r'; the OTA's finite gain in each closed loop; the comparator's offset; and the fraction of each transfer that has settled by the strobe from the OTA's unity-gain frequency and the feedback factor. g, o, G and O belong to each residue path, phase 1 into phase 2 and phase 2 into phase 3.
 
-Three command benches run the model through `model/run_model.py`. convert trims the part, converts one input on transistors with the chosen code and on the model, and prints error_lsb, power_uw and model_diff_lsb, so every DC figure is after trim. linearity converts a ramp of LSB/16 steps across the full scale after trim, and `tools/measure.py` takes the code edges, DNL and INL by the endpoint fit. spectrum converts a coherent full-scale sine of 4,096 samples with 41 cycles (100.1 Hz at 10 kS/s) and takes the SNDR from the signal bin against everything but DC. The sampling noise on Cs1 and the OTA's noise in unity feedback come from `.noise` runs as an estimate, drawn with a fixed seed and stored with each sample.
+Its parameters come from block simulations of the same corner and mismatch sample with the extracted core, never typed in. The ladder bench gives the levels of all eight trim codes in both arrangements, with Cs7's right plates on VCM as in phase 1 and on node A as in phases 2 and 3, and Cs1's phase-1 step. The transfer bench (`benches/transfer.sp`) runs the converter's own switch sequence on the core with the OTA and its CMFB in the loop, from the end of a search through the residue sample and the next transfer, with forced ladder codes, for three residues along both paths; `model/transfer.py` fits each path's g, o, G and O as charge ratios, with the OTA's static error and offset taken out and each next-phase input read at a code that brings the output within 0.4 V. ota_open_loop gives the OTA's gain, unity-gain frequency and offset, which its settling transient in unity feedback gives as the offset bench does, and the comparator bench's offset search gives the comparator's. The ladder and transfer benches run at the corner's conditions and again at 27 C and 3.3 V for the trim.
+
+The model without noise prints its output at the convert bench's eleven reads, just before each of the nine strobes and at the end of the two residue samples, at the same cycle and edge of its own run. The convert bench's trace_lsb is the worst difference between the transistors and the model over the reads whose transistor output lies within 0.8 V differential, the two residues always among them, referred to the input: phase-1 reads and the first residue as they are, phase-2 reads and the second residue divided by 8, phase-3 reads by 64. Where the two runs' decisions differ before a read, the figure is left out and its row fails (`tools/trace.py`).
+
+Three command benches run the model through `model/run_model.py`. convert trims the part, converts one input on transistors with the chosen code and on the model, and prints error_lsb, power_uw, model_diff_lsb and trace_lsb, so every DC figure is after trim. linearity finds the lower edge of every code on the model without noise, bracketed on a ramp of LSB/4 steps and halved five times to LSB/128, and `tools/measure.py` takes DNL and INL from those edges by the endpoint fit. spectrum converts a coherent full-scale sine of 4,096 samples with 41 cycles (100.1 Hz at 10 kS/s) and takes the SNDR from the signal bin against everything but DC; it alone carries noise, the sampling noise on Cs1 and the OTA's noise in unity feedback from `.noise` runs as an estimate, drawn with a fixed seed and stored with each sample.
 
 ### Controller
 
-`model/logic_tb.sv` drives the controller with the model set to the ideal quantiser. It converts inputs beside every phase-1 and phase-2 threshold, both ends of the range and beyond them, and two conversions in a row, checks each code against the ideal quantiser, DOUT between codes, VALID's cycle and width, and every output while reset holds, and prints failures; a reset test drives RST_N at points all over the cycle and counts the outputs that are unknown once reset has been applied. `flow/run_flow.py` takes the digital top through the kit's stock OpenROAD flow (Yosys with `read_slang`, sg13g2_stdcell, 40 % utilisation) and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+`model/logic_tb.sv` drives the controller with the model set to the ideal quantiser. It converts inputs beside every phase-1 and phase-2 threshold, both ends of the range and beyond them, and two conversions in a row, checks each code against the ideal quantiser, DOUT between codes, VALID's cycle and width, every output while reset holds, that Cs leaves node A no sooner than a cycle after a strobe ends, and that Cs1 leaves it no sooner than three cycles after a ladder plate last moved, and prints failures; a reset test drives RST_N at points all over the cycle and counts the outputs that are unknown once reset has been applied. `flow/run_flow.py` takes the digital top through the kit's stock OpenROAD flow (Yosys with `read_slang`, sg13g2_stdcell, 40 % utilisation) and times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
 ### Core layout
 

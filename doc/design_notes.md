@@ -14,6 +14,14 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **With one S2 unit left out of the core, the trim procedure stopped the linearity run instead of failing its row.** Its ramp covered only +/-20 mV around mid scale, and the faulty part moved code 255 out of it, so no edge was found. The procedure now finds each edge on a ramp of one LSB steps across +/-400 mV and reads it on a fine ramp of LSB/32 steps across that interval, which takes fewer conversions than the old ramp and picks the same codes.
 - **A crossings test began to fail once the model was built.** It expected the model_agreement row to be pending and read the project's own pending list, which no longer held it. The test now gives the crossings script a pending list of its own.
 - **The CI job took 36 to 47 minutes of wall time against the project's budget of 30.** About 250 CPU minutes went mostly to the 18 conversions on transistors, where ngspice spends four fifths of the time evaluating the PSP devices of some 480 transistors, and to the 63 linearity runs, a third of which was the model's ramp in Icarus. The project's own rows on whole conversions also started only after the specification's, so a two-conversion run of 11 minutes ended the job alone. The fixes kept: KLU in the converter, settling and ladder runs (a sixth less time; over the 18 conversions no code moved and no strobe voltage by more than 0.1 mV); the model's OTA offset from the open-loop bench, whose settling transient runs in unity feedback as the offset bench does (the two agree within 0.1 uV); one schedule decoder in the controller in place of three, the cycle under way keeping in four registers the step decoded for it a cycle earlier, which halves a model run in Icarus and takes the routed controller from 475 to 493 cells (an Icarus bench found the outputs of the old and the new controller equal after each of 2,000,000 clock edges with random decisions and 118 random resets); and the ladder bench in place of a linearity run for the planted S2 fault. Two changes were dropped. reltol 2e-4 took a sixth fewer iterations; with 2 fF on the comparator's latch nodes one conversion in 18 stopped with "timestep too small" where the latch flips, and with 5 fF all 18 converted but the conversion at the slow_cold_bcs crossing stopped in the same way. The trapezoidal method took a quarter fewer iterations again and stopped in the same way with either load. A file of the own conversion rows included ahead of the limits did not move their runs forward, because signoff still started the specification's rows first. With reltol 2e-4 and 5 fF the CI job took 29.3 minutes (204 CPU minutes); with the kept fixes alone it took 33.4 minutes (226 CPU minutes), still over the budget. The last fix is the converter's truncation tolerance. XSPICE tightens trtol to 1 where bridges are present, and the bench had set it back to the default of 7; at 50 a conversion takes half the time points, and over the 18 conversions of CI no code moved and no strobe voltage by more than 0.13 mV input-referred. At 100 the slow_cold conversion of -403.125 mV stopped with "timestep too small" 8.7 ns into its start-up, so the bench keeps 50, at which the 18 conversions of CI and the seven of `make crossings` all finish. A conversion then takes 2.5 to 3.0 CPU minutes, and two CI jobs on clean clones took 24.3 and 27.4 minutes of wall time; the two-conversion run, which started 16.8 minutes after the first conversion and took 5.8 minutes, still ends it.
+- **The model missed the drawn converter by up to 0.49 LSB along a conversion, though both gave the same code.** The trace figure compares the transistors' differential output with the noise-free model's at the convert bench's eleven reads. At tt and 3.125 mV it read 0.49 LSB, worst in phase 3, with the first residue 2.6 mV below the model's. Four causes were found and met in turn; each figure below is from `signoff sim signoff/tracyc.toml convert --corner tt` at that input or at -403.125 mV.
+  1. Cs1 left node A at the falling edge that ended the last strobe, with the comparator's kick still on node A. The schedule now keeps Cs on node A for the cycle after the last strobe of phases 1 and 2. A first cut moved the ladder to the decided code at the start of that cycle, with Cs still on node A; the output had 0.5 us to settle a 400 mV step before Cs1 left, and the first residue fell 11.4 mV (trace 1.88 LSB). The ladder now holds the last trial code through that cycle and moves to the decided code only after Cs has left node A, half a cycle before the residue sample's plates move, where node A's feedback factor is about 0.45 and the step settles within the sample. The logic bench checks both: Cs leaves node A no sooner than a cycle after a strobe ends, and Cs1 leaves it no sooner than three cycles after a ladder plate last moved. Trace: 0.34 and 0.26 LSB.
+  2. Node A took 4.2 fF from the Cs left plates, which the residue sample moves (see Core layout). With the shielded core the held residue moves by 0.1 to 0.4 mV during the sample, against 1 to 3 mV before (transfer bench, three residues).
+  3. The model took the ladder bench's levels with Cs7's right plates on node A for all three phases. Phase 1 has them on VCM, and the couplings into Cs7's top plates change sides; the phase-1 levels of codes 5 and 6 differ by 1.9 and 0.4 mV at trim 3. The ladder bench now weighs the levels, Cf and Cs1's step in both arrangements, and the model takes each set in its own phases. With them the phase-1 reads agree within 0.08 LSB.
+  4. The ladder bench gives no term of the residue sample and transfer. A transfer bench now runs the converter's switch sequence with the OTA in the loop along both residue paths, for three residues each, and the model takes each path's sample and transfer gain and offset from it. It runs on the same corner and mismatch sample as the run it serves: a run of the bench without mismatch, once per corner, with each sample's ladder ratios in place of its own, missed the sample's own bench by 0.035 to 0.052 LSB at the input over three samples at tt (`make split`), and cost the same, because runs share no results.
+
+  Two causes remain, and the trace reads 0.30 and 0.46 LSB. The bit-0 step that takes the ladder to the decided code after Cs has left node A is about 2 mV smaller than the same step with Cs on node A, so the first residue sits 1.9 to 2.2 mV below the model's whenever the last decision is 0; and the previous phase's code moves the next phase's input by 4 to 8 mV (transfer bench with the residue held and D1 at 2, 4 and 5). Both come from couplings of n0, n1 and the ladder plates into the Cs right plates, which float between the residue sample and the transfer: 1.31 fF from n1 into Cs1's and about 1.6 fF from n0, n1 and bit 2's plate into Cs7's, in each half.
+- **Conversions at trim code 1 stopped with "timestep too small" 8.7 ns into the start-up.** Trim code 1 became the code that the procedure picks at tt once the width of code 255 took its upper edge from the phase-1 arrangement. The first time step follows the print step, and with 1 ns in place of 10 ns the conversions run through; their reads agree within 5 uV with a run whose trim lines ramp up over 20 ns, and the run takes no longer.
 
 ## Capacitor core
 
