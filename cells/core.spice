@@ -62,23 +62,23 @@ xcs7_12 cs7_right cs7_left cap_cmim w=12.5u l=12.5u
 xcs7_13 cs7_right cs7_left cap_cmim w=12.5u l=12.5u
 xcs7_14 cs7_right cs7_left cap_cmim w=12.5u l=12.5u
 
-* ladder bits, bottom plates on the driven side; bit 2 is drawn 20 nm over a unit, so that with S2
+* ladder bits, bottom plates on the driven side; bit 2 is drawn 10 nm over a unit, so that with S2
 * below the trim that sets code 255 at tt stays near its middle code (design notes, Capacitor core)
-xbit2 a plate2 cap_cmim w=12.52u l=12.52u
+xbit2 a plate2 cap_cmim w=12.51u l=12.51u
 xbit1 n1 plate1 cap_cmim w=12.5u l=12.5u
 xbit0 n0 plate0 cap_cmim w=12.5u l=12.5u
 
 * series capacitors: S2 bottom plates on node A and S1 bottom plates on n0, so n1 sees top plates alone;
-* the extracted core couples n1 to node A, n0 and bit 1's plate, and S2 at 12.48 um brings bit 1 to
-* half of bit 2 within 0.12 LSB at trim codes 3 and 4 (ladder bench, tt)
-xs2_1 n1 a cap_cmim w=12.48u l=12.48u
-xs2_2 n1 a cap_cmim w=12.48u l=12.48u
+* the extracted core couples n1 to node A, n0, bit 1's plate and the vss shields that face the Cs plates,
+* and S2 at 12.52 um brings bit 1 to half of bit 2 within 0.08 LSB at trim code 3 (ladder bench, tt)
+xs2_1 n1 a cap_cmim w=12.52u l=12.52u
+xs2_2 n1 a cap_cmim w=12.52u l=12.52u
 xs1_1 n1 n0 cap_cmim w=12.5u l=12.5u
 xs1_2 n1 n0 cap_cmim w=12.5u l=12.5u
 
-* termination, smaller than a unit by the extracted wiring on n0 (about 39 fF, half of it to ground),
+* termination, smaller than a unit by the extracted wiring on n0 (about 40 fF, half of it to ground),
 * so that the trim reaches a zero code 255 width error at every corner
-xterm n0 vcm cap_cmim w=11.2u l=11.2u
+xterm n0 vcm cap_cmim w=11.05u l=11.05u
 
 * trim, about 0.3 LSB a step; each plate's wiring and switches join n0 when the bit is off, so the
 * capacitors are sized from the extracted core to weigh about 1 : 2 : 4 on n0 (ladder bench, tt)

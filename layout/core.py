@@ -6,9 +6,9 @@ import gdstk
 
 # sizes that must match cells/core.spice (um)
 UNIT_WIDTH = 12.5
-S2_WIDTH = 12.48
-BIT2_WIDTH = 12.52
-TERM_WIDTH = 11.2
+S2_WIDTH = 12.52
+BIT2_WIDTH = 12.51
+TERM_WIDTH = 11.05
 TRIM0_WIDTH = 1.41
 TRIM1_WIDTH = 1.4
 TRIM2_WIDTH = 1.29
@@ -64,13 +64,18 @@ HALF_PORTS = {
 SENSITIVE = {"a", "cs1_right", "cs7_right", "n0", "n1", "trim_plate0", "trim_plate1", "trim_plate2"}
 
 # array bus of a half: node A's group, n0's group and the driven plates, vss between the groups
-ARRAY_BUS = ["vss", "a", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate0", "vss", "trim_plate1", "vss",
+ARRAY_BUS = ["vss", "a", "vss", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate0", "vss", "trim_plate1", "vss",
              "trim_plate2", "vss", "cs7_left", "cs1_left", "cf_far", "vss", "plate2", "plate1", "plate0", "vcm", "ladder_reset",
              "vss"]
 
 # The plates that move while node A holds a charge run on Metal2 under a Metal3 vss plate, so that the node A,
 # n0 and top plate columns crossing the bus on Metal4 see the plate, not the tracks.
 MOVING_BUS = ["cs7_left", "cs1_left", "cf_far"]
+
+# Cs's top plates float from the end of a residue sample to the transfer, so the ladder's columns that cross the
+# bus to n0, the trim plates and plates 0 and 1 must see vss, not their tracks: they run under a plate too.
+QUIET_BUS = ["cs7_right", "cs1_right"]
+COVERED = MOVING_BUS + QUIET_BUS
 BUS_PITCH = 1.0
 
 # units of a half, column and row from the array centre; column +1 faces the other half
@@ -104,11 +109,13 @@ ROW = [
     ("nmos", "trim1_b", "trim_plate1", "n0"),
     ("nmos", "trim2", "trim_plate2", "vcm"),
     ("nmos", "trim2_b", "trim_plate2", "n0"),
-    ("small", "cs1_to_vcm", "cs1_right", "vcm"),
-    ("small", "cs7_to_vcm", "cs7_right", "vcm"),
+    ("shield", None, None, None),
     ("small", "unity", "a", "out"),
     ("small", "cs1_to_a", "cs1_right", "a"),
     ("small", "cs7_to_a", "cs7_right", "a"),
+    ("small", "cs1_to_vcm", "cs1_right", "vcm"),
+    ("small", "cs7_to_vcm", "cs7_right", "vcm"),
+    ("shield", None, None, None),
     ("medium", "bit_high2", "plate2", "high"),
     ("medium", "bit_low2", "plate2", "low"),
 ]
@@ -222,7 +229,7 @@ class Half:
         """A route that ends in a vertical run down to the net's track of the array bus."""
         x, _ = points[-1]
         self.route(points + [(x, bus_track(net))])
-        if net in MOVING_BUS:
+        if net in COVERED:
             self.stack(x, bus_track(net), "m2", "m3")
         self.join(net, x)
 
@@ -276,6 +283,7 @@ class Half:
         self.draw_dummies()
         self.draw_node_a()
         self.draw_channel_shields()
+        self.draw_plate_shields()
         self.draw_ladder()
         self.draw_sampling()
         self.draw_trim()
@@ -366,6 +374,36 @@ class Half:
         x = 2 * PITCH - rim - 1.1
         self.rect("m5", x - 0.4, -3 * PITCH + 3.0, x + 0.4, -PITCH + rim + 1.1)
 
+    def draw_plate_shields(self):
+        """TopMetal1 vss strips where a Cs top plate faces a top plate of n1 or n0 across a channel."""
+        # The strips keep the minimum TopMetal1 space from the Cs plate, so that n1 and n0 see them as far
+        # off as the channel allows; each stands on a Metal5 vss strip through TopVia1.
+        near = UNIT_WIDTH / 2 + 0.05 + 1.64
+        inner, outer = PITCH - near - 1.64, PITCH - near
+        wall = 2 * PITCH - near
+        for side in (-1, 1):
+            def strip(x0, y0, x1, y1, vias):
+                self.rect("tm1", side * x0, side * y0, side * x1, side * y1)
+                for x, y in vias:
+                    self.stack(side * x, side * y, "m5", "tm1")
+
+            # Cs1 against S1 and S2
+            middle = (inner + outer) / 2
+            strip(inner, inner, outer, PITCH + near - 0.64, [(middle, middle), (middle, PITCH)])
+            strip(inner, inner, PITCH + near - 0.64, outer, [])
+
+            # Cs7 against the S2 unit on the outer side
+            strip(wall - 1.64, -near + 0.34, wall, near - 0.34, [(wall - 0.82, 0.0)])
+            self.rect("m5", side * (wall - 1.13), -0.31, side * (2 * PITCH - UNIT_WIDTH / 2 - 1.3), 0.31)
+
+        # Cs7 against bit0 on both sides
+        for side in (-1, 1):
+            x0, x1 = side * inner, side * outer
+            self.rect("tm1", x0, -2 * PITCH - near + 0.34, x1, -2 * PITCH + near - 0.34)
+        self.stack((inner + outer) / 2, -2 * PITCH - 3.0, "m5", "tm1")
+        self.stack(-(inner + outer) / 2, -2 * PITCH + 6.4, "m5", "tm1")
+        self.rect("m5", channel(-1) - 1.8, -2 * PITCH + 3.6, channel(-1) + 1.8, -PITCH - UNIT_WIDTH / 2 - 1.1)
+
     def draw_ladder(self):
         bit1, bit0, term = self.unit(0, 0), self.unit(0, -2), (0.0, -3 * PITCH, TERM_WIDTH)
 
@@ -386,10 +424,19 @@ class Half:
         self.tab(bit0, "bottom", channel(-1, -1), -2 * PITCH + 2.0)
         self.exit("plate0", [(channel(-1, -1), -2 * PITCH + 2.0)])
 
-        # bit2's bottom plate over its top edge to the inner side
+        # bit2's bottom plate over its top edge to the inner side, then down under the dummies' vss plates,
+        # away from the Cs left-plate and Cf far-plate columns of the channel beside them
         y = channel(2)
         self.tab(self.unit(0, 2, BIT2_WIDTH), "bottom", 3.5, y)
-        self.exit("plate2", [(3.5, y), (channel(2, 0), y)])
+        self.exit("plate2", [(3.5, y), (3 * PITCH - 4.1, y)])
+
+        # a Metal5 vss cover over that route where it passes Cs7's top plates above row 2, and over the
+        # channel beside column 2 down to the tab of Cs7's corner unit
+        row = 2 * PITCH + BIT2_WIDTH / 2 + 1.32
+        column = 2 * PITCH + UNIT_WIDTH / 2 + 1.3
+        ring = 3 * PITCH - UNIT_WIDTH / 2 - 1.3
+        self.rect("m5", 4.5, row, ring, ring)
+        self.rect("m5", column, -2 * PITCH - 1.0, ring, ring)
 
         # n0: bit0 and the termination share a top plate bridge; the upper S1 reaches the lower one on
         # Metal2 under bit 1's plate, which keeps n0 out of the channels beside Cs1 and Cf
@@ -429,8 +476,8 @@ class Half:
         self.verticals.append((x_tie, False))
 
     def descend(self, x, y, net):
-        """A Metal2 run down to the net's track that steps under the moving group on Metal1."""
-        above = bus_track(MOVING_BUS[0]) + BUS_PITCH + 0.6
+        """A Metal2 run down to the net's track that steps under the covered groups on Metal1."""
+        above = bus_track(QUIET_BUS[0]) + BUS_PITCH + 0.6
         below = bus_track(MOVING_BUS[-1]) - BUS_PITCH - 0.6
         self.wire("m2", [(x, y), (x, above)])
         self.stack(x, above, "m1", "m2")
@@ -551,6 +598,8 @@ class Half:
         for size, control, near, far in ROW:
             if size == "pass":
                 columns = [(x, "vcm"), (x + 1.6, "ladder_reset")]
+            elif size == "shield":
+                columns = [(x, "vss")]
             else:
                 columns = [(x - 0.55, far), (x + near_column(control), near)]
             while self.collides(columns):
@@ -558,6 +607,8 @@ class Half:
                 columns = [(c + 0.2, net) for c, net in columns]
             if size == "pass":
                 self.pass_through(x)
+            elif size == "shield":
+                self.shield_column(x)
             elif size == "nmos":
                 self.switch(x, control, None, near, far, MINIMUM_NMOS, None)
             else:
@@ -578,6 +629,16 @@ class Half:
                 if abs(c - other) < gap:
                     return True
         return False
+
+    def shield_column(self, x):
+        """A Metal4 vss column between the ladder's switch columns and those of Cs's top plates, up to the
+        vss track under the quiet group and tied to every vss track it crosses."""
+        top = bus_track(QUIET_BUS[-1]) - BUS_PITCH
+        self.wire("m4", [(x, STACK_UP - 0.2), (x, top)])
+        for k, net in enumerate(ARRAY_BUS):
+            y = BUS_TOP - k * BUS_PITCH
+            if net == "vss" and y <= top:
+                self.stack(x, y, "m3", "m4")
 
     def pass_through(self, x):
         """vcm and ladder_reset of the array cross the switch row here."""
@@ -622,7 +683,7 @@ class Half:
             self.stack(xt, y_stack, "m1", "m4")
             if up(net):
                 self.wire("m4", [(xt, y_stack), (xt, bus_track(net))])
-                self.stack(xt, bus_track(net), "m2" if net in MOVING_BUS else "m3", "m4")
+                self.stack(xt, bus_track(net), "m2" if net in COVERED else "m3", "m4")
                 self.bus.setdefault(net, []).append(xt)
             else:
                 self.data_drop(xt, y_stack, net)
@@ -635,29 +696,30 @@ class Half:
 
     def draw_bus(self):
         for net, xs in self.bus.items():
-            layer = "m2" if net in MOVING_BUS else "m3"
+            layer = "m2" if net in COVERED else "m3"
             self.wire(layer, [(min(xs), bus_track(net)), (max(xs), bus_track(net))])
 
-        # the vss plate over the moving group, open only round each via of the group
+        # a vss plate over each covered group, open only round each via of the group
         ends = (-3.5 * PITCH + 0.5, 3.5 * PITCH - 0.5)
-        top = bus_track(MOVING_BUS[0]) + BUS_PITCH + WIRE["m3"] / 2
-        bottom = bus_track(MOVING_BUS[-1]) - BUS_PITCH - WIRE["m3"] / 2
-        plate = [gdstk.rectangle((self.gx(ends[0]), bottom), (self.gx(ends[1]), top))]
-        # vias closer than 2 um share one opening, which leaves no narrow plate between them (M3.a)
-        vias = sorted((x, bus_track(net)) for net in MOVING_BUS for x in self.bus.get(net, []))
-        clusters = []
-        for x, y in vias:
-            if clusters and x - clusters[-1][-1][0] < 2.0:
-                clusters[-1].append((x, y))
-            else:
-                clusters.append([(x, y)])
-        holes = []
-        for cluster in clusters:
-            xs, ys = [x for x, _ in cluster], [y for _, y in cluster]
-            a, b = sorted((self.gx(min(xs) - 0.45), self.gx(max(xs) + 0.45)))
-            holes.append(gdstk.rectangle((a, min(ys) - 0.45), (b, max(ys) + 0.45)))
-        for shape in gdstk.boolean(plate, holes, "not", layer=LAYERS["m3"][0], datatype=LAYERS["m3"][1]):
-            self.top.add(shape)
+        for group in (QUIET_BUS, MOVING_BUS):
+            top = bus_track(group[0]) + BUS_PITCH + WIRE["m3"] / 2
+            bottom = bus_track(group[-1]) - BUS_PITCH - WIRE["m3"] / 2
+            plate = [gdstk.rectangle((self.gx(ends[0]), bottom), (self.gx(ends[1]), top))]
+            # vias closer than 2 um share one opening, which leaves no narrow plate between them (M3.a)
+            vias = sorted((x, bus_track(net)) for net in group for x in self.bus.get(net, []))
+            clusters = []
+            for x, y in vias:
+                if clusters and x - clusters[-1][-1][0] < 2.0:
+                    clusters[-1].append((x, y))
+                else:
+                    clusters.append([(x, y)])
+            holes = []
+            for cluster in clusters:
+                xs, ys = [x for x, _ in cluster], [y for _, y in cluster]
+                a, b = sorted((self.gx(min(xs) - 0.45), self.gx(max(xs) + 0.45)))
+                holes.append(gdstk.rectangle((a, min(ys) - 0.45), (b, max(ys) + 0.45)))
+            for shape in gdstk.boolean(plate, holes, "not", layer=LAYERS["m3"][0], datatype=LAYERS["m3"][1]):
+                self.top.add(shape)
 
         # vss shields between the groups, tied to the substrate tie at both ends of the half
         ends = (-3.5 * PITCH + 0.5, 3.5 * PITCH - 0.5)
