@@ -26,8 +26,8 @@ Findings on the plan
      - S2 has its bottom plate on node A and S1 on n0, so n1 carries top plates only, at most
        0.5 fF in all. The schematic core carries the estimated loads as ``cparasitic``.
      - The drawn core, whose extraction every bench simulates, and the ladder bench in
-       ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 17.2 fF on n1, 5.6 fF
-       of it to the substrate, and S2 and the termination are sized from it. The dnl row on
+       ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 18.6 fF on n1, 9.0 fF
+       of it to vss, and S2 and the termination are sized from it. The dnl row on
        the model (linearity) misses at 0.747 LSB in one of 60 samples and stands in the
        pending list.
    * - 2

@@ -112,7 +112,7 @@ The settling of the gain-of-8 transfer with a full-scale residue at tt, from the
 
 ## Layout
 
-The drawn capacitor core measures 263.0 um by 212.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 493 standard cells (fill aside) of 7,430.0 um2 on a die of 161.75 um by 161.75 um, with a setup slack of 9.382 ns and a hold slack of 0.099 ns over the slow and fast Liberty corners.
+The drawn capacitor core measures 263.0 um by 213.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 493 standard cells (fill aside) of 7,430.0 um2 on a die of 161.75 um by 161.75 um, with a setup slack of 9.382 ns and a hold slack of 0.099 ns over the slow and fast Liberty corners.
 
 ![core layout](core_layout.png)
 

@@ -47,6 +47,8 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **Node A of each half took 4.2 fF from nets that move while it holds a charge, against the plan's 0.35 fF.** The residue sample moves the Cs left plates to the opposite output with Cs's right plates off node A, so that charge moved the held residue by several millivolts (see Converter and controller). The extraction gave 3.23 fF from Cs7's left plates and 0.68 fF from Cs1's, the rest from the outputs and the node-A switches' gate lines; n0 took 1.32 fF from Cs1's left plates and Cf's far plate. The causes were node A's TopMetal1 trunk, which ran 1.5 to 2.5 um from the Metal5 edges of Cs7 and Cs1; the S2 bottom plates, which faced Cs7 and Cs1 across 5 um channels; n0's route beside Cs1, Cf and Cs7; and node A's and n0's Metal4 columns, which crossed the Cs-left and Cf-far tracks of the array bus. Node A now leaves the array on Metal3 and Metal4 down one channel beside the centre column, with a Metal4 vss line beside it and Metal5 vss strips above; each Cf joins its S2 unit across a row channel, bit 2 joins over the centre column, and Metal5 vss strips stand between the S2 bottom plates and the Cs plates. The bus's Cs-left and Cf-far tracks run on Metal2 under a Metal3 vss plate. With these, node A takes 0.343 fF from the moving nets, most of it from its own three switches (0.073 fF from the output and about 0.19 fF from their gate lines), n1 0.103 fF and n0 0.055 fF, in each half (`signoff extract signoff/core.toml core`, then `tools/net_loads.py`). Node A's coupling to its own Cf far plate, 2.80 fF, belongs to Cf and is weighed with it. No size changed, and the best trim code stays within 0.074 LSB at every corner (core configuration).
   - The extraction shields a fringe only with a shape nearer the edge on the coupled net's own layer, or on a layer between the two: a vss Metal5 strip under a TopMetal1 line left 0.76 of 1.05 fF from a Metal5 plate 2 um away. A TopMetal2 trunk over a TopMetal1 vss strip still took 1.6 aF/um from each plate edge it passed, about 0.5 fF along the old route, and was not kept. A coaxial Metal3 trunk on the old route would have added about 25 fF to vss on node A and was not built.
   - Separate openings in the Metal3 vss plate round vias closer than 2 um left Metal3 slivers (M3.a), so such vias share one opening. Vss strips 0.6 um from the plates failed M5.f beside bit 2's 12.52 um plate and keep 0.7 um. Swapping the unity switch's columns raised the output's coupling to node A to 0.21 fF and was reverted.
+- **The ladder's nodes coupled into Cs's top plates by 1.9 fF in each half, and the previous phase's code moved the next phase's input by up to 8 mV.** Cs's top plates float between a residue sample and the next transfer, while the ladder returns to mid scale and n0 and n1 are reset, so each coupling turned the previous code into charge that the transfer delivered (see Converter and controller). n1 gave 1.31 fF into Cs1's top plate and 0.64 fF into Cs7's, n0 0.69 fF into Cs7's, and bit 2's plate 0.32 fF. The top plates faced S1, S2 and bit 0 across the 6.1 um channels at about 0.31 fF a facing side; the bus exits of n0, the trim plates and plates 0 and 1 crossed Cs's top-plate tracks; Cs's top-plate columns ran 3.2 um beside the trim and n0 columns in the switch row; and bit 2's exit ran beside Cs7's column. A 1.64 um TopMetal1 vss strip now stands at minimum spacing from the Cs plate in each such channel, tied through TopVia1 to the Metal5 vss strips below; Cs's top-plate tracks run on Metal2 under a Metal3 vss plate; vss Metal4 columns flank Cs's switches, now in the order unity, cs1_to_a, cs7_to_a, cs1_to_vcm, cs7_to_vcm; and bit 2's plate leaves under the dummies' vss plates with a Metal5 vss cover. The ladder's nodes now couple into Cs1's top plate by 0.099 fF and into Cs7's by 0.058 fF. bit 2's exit had also run 0.65 um beside Cs1's left-plate column, 16.4 fF, which moved both floating Cs1 plates with its swing and reached node A through Cs's 3 to 5 fF to it; with the couplings into the top plates alone removed, D1 = 2 still moved the phase-2 input by 3.7 mV. Against D1 = 4, with the held residue's own share taken out, the phase-2 input now moves by 0.19 mV with D1 = 2 and with D1 = 5, against 7.97 and 4.30 mV before (transfer bench with forced codes, tt). The shields add 3.4 fF to vss on n1 and 1.7 fF on n0, so S2 is 12.52 um, bit 2 12.51 um and the termination 11.05 um; the two arrangements' levels now differ by a smooth +1.0 to -0.7 mV across the codes, and the best trim code stays within 0.090 LSB at every corner (core configuration).
+  - With unity's switch beside trim2_b, node A's column stood between the trim plate and Cs1's columns, and trim_plate2 took 1.36 fF from node A; a vss column replaced it. A vss column in the old switch order brought node A's columns within 8 um of Cs7's left-plate column, and node A rose to 0.358 fF, so the switches were reordered. With cs1_to_a and cs7_to_a before unity, an M1.b space of 0.15 um opened between unity's column and a vcm column that the row's spacing rule did not count, so unity comes first.
 
 ## Rule measurements
 
