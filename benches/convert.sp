@@ -146,17 +146,17 @@ let t_read = 39.95u + t_start
 meas tran phase1_bit0 find out at=$&t_read
 let t_read = 45.45u + t_start
 meas tran residue_1 find out at=$&t_read
-let t_read = 60.95u + t_start
+let t_read = 56.95u + t_start
 meas tran phase2_bit2 find out at=$&t_read
-let t_read = 65.95u + t_start
+let t_read = 63.95u + t_start
 meas tran phase2_bit1 find out at=$&t_read
 let t_read = 70.95u + t_start
 meas tran phase2_bit0 find out at=$&t_read
 let t_read = 76.45u + t_start
 meas tran residue_2 find out at=$&t_read
-let t_read = 90.95u + t_start
+let t_read = 87.95u + t_start
 meas tran phase3_bit2 find out at=$&t_read
-let t_read = 94.95u + t_start
+let t_read = 93.95u + t_start
 meas tran phase3_bit1 find out at=$&t_read
 let t_read = 98.95u + t_start
 meas tran phase3_bit0 find out at=$&t_read

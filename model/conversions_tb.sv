@@ -80,7 +80,7 @@ module conversions_tb;
     string trace_path;
     integer trace_file;
     real cycle_1_ns;
-    read_cycle = '{30, 34, 38, 43, 59, 64, 69, 74, 89, 93, 97};
+    read_cycle = '{30, 34, 38, 43, 55, 62, 69, 74, 86, 92, 97};
     read_after_ns = '{-50, -50, -50, 450, -50, -50, -50, 450, -50, -50, -50};
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_file = $fopen(trace_path, "w");

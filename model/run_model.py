@@ -25,6 +25,9 @@ EDGE_PASSES = 5
 # the transfer bench's trim code where the ladder run holds every code
 TRANSFER_TRIM = 4
 
+# the convert deck's truncation tolerances, after its own 50, for runs after "timestep too small"
+RETRY_TRUNCATIONS = [35, 20, 10]
+
 MODEL_SOURCES = [
     "model/tracyc_model.sv",
     "model/conversions_tb.sv",
@@ -117,10 +120,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def block_run(bench, name, header, netlist, folder, parameters=None, defines=None, levels_above=""):
+def block_run(bench, name, header, netlist, folder, parameters=None, defines=None, levels_above="", options=None):
     """A bench deck of benches/ with the kit and cells of this corner and sample in place of its includes.
     parameters replace the deck's own .param values, defines add parameters that signoff would supply,
-    and levels_above holds the subcircuits above the listed cells."""
+    levels_above holds the subcircuits above the listed cells, and options replace values on the deck's
+    .options line."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     title, body = deck[0], deck[1:]
     body = [line for line in body if not re.match(r"^\.include\s+\.\./cells/", line)]
@@ -130,6 +134,10 @@ def block_run(bench, name, header, netlist, folder, parameters=None, defines=Non
         text, count = re.subn(rf"(^\.param .*\b{parameter}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{bench}: no .param {parameter}")
+    for option, value in (options or {}).items():
+        text, count = re.subn(rf"(^\.options .*\b{option}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{bench}: no option {option}")
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run_folder)
@@ -474,9 +482,7 @@ def convert_job(settings, folder):
     trace_file = folder / "trace.txt"
     (_, model_code), = convert(model, parameters_file, [level_mv], chosen, folder, "input", trace_file)
 
-    run_folder = folder / "transistors"
-    output = block_run("convert", "transistors", settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder,
-                       {"trim_code": chosen}, {"vin_mv": level_mv}, converter_levels(run_folder))
+    output = transistor_conversion(settings, folder, chosen, level_mv)
     figures = parse_figures(output)
     code = figure(figures, "code", "the transistor conversion")
     error = figure(figures, "error_lsb", "the transistor conversion")
@@ -487,6 +493,29 @@ def convert_job(settings, folder):
     print(f"model_diff_lsb = {abs(model_code - code):g}")
     trace_figure(figures, trace_file, int(code), model_code)
     return 0
+
+
+def transistor_conversion(settings, folder, trim_code, level_mv):
+    """The convert deck on transistors. The gear integration can stop with "timestep too small" where a
+    level shifter flips, at one truncation tolerance and not at another; such a run is made again at
+    each of the tighter tolerances in turn, and says so."""
+    arguments = (settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder, {"trim_code": trim_code},
+                 {"vin_mv": level_mv})
+    name = "transistors"
+    try:
+        return block_run("convert", name, *arguments, converter_levels(folder / name))
+    except BenchError:
+        if "Timestep too small" not in (folder / name / "run.log").read_text():
+            raise
+    for tolerance in RETRY_TRUNCATIONS:
+        print(f"info: {name} stopped with \"timestep too small\"; the conversion runs again with a truncation tolerance of {tolerance}")
+        name = f"transistors_xtrtol{tolerance}"
+        try:
+            return block_run("convert", name, *arguments, converter_levels(folder / name), {"xtrtol": tolerance})
+        except BenchError:
+            if "Timestep too small" not in (folder / name / "run.log").read_text():
+                raise
+    raise BenchError(f"the conversion stopped with \"timestep too small\" at every truncation tolerance")
 
 
 def trace_figure(figures, trace_file, transistor_code, model_code):

@@ -23,18 +23,19 @@ module tracyc_schedule (
     reset_3 = cycle >= 7'd75 && cycle <= 7'd77;
   end
 
-  // Bit under trial, 3 outside a search; strobe cycles end each bit slot. In the cycle after the
-  // last strobe of phases 1 and 2 the ladder stays at bit 0's trial code while the kick settles,
-  // and moves to the decided code only once Cs has left node A.
+  // Bit under trial, 3 outside a search; strobe cycles end each bit slot. The transfers of phases 2
+  // and 3 leave the ladder at code 4, bit 2's trial code, so bit 2 is strobed in the first cycle
+  // after them and its cycles go to bits 1 and 0. In the cycle after the last strobe of phases 1
+  // and 2 the ladder stays at bit 0's trial code while the kick settles, and moves to the decided
+  // code only once Cs has left node A.
   always_comb begin
-    if ((cycle >= 7'd27 && cycle <= 7'd30) || (cycle >= 7'd55 && cycle <= 7'd59) ||
-        (cycle >= 7'd86 && cycle <= 7'd89))
+    if ((cycle >= 7'd27 && cycle <= 7'd30) || cycle == 7'd55 || cycle == 7'd86)
       trial = 2'd2;
-    else if ((cycle >= 7'd31 && cycle <= 7'd34) || (cycle >= 7'd60 && cycle <= 7'd64) ||
-             (cycle >= 7'd90 && cycle <= 7'd93))
+    else if ((cycle >= 7'd31 && cycle <= 7'd34) || (cycle >= 7'd56 && cycle <= 7'd62) ||
+             (cycle >= 7'd87 && cycle <= 7'd92))
       trial = 2'd1;
-    else if ((cycle >= 7'd35 && cycle <= 7'd39) || (cycle >= 7'd65 && cycle <= 7'd70) ||
-             (cycle >= 7'd94 && cycle <= 7'd97))
+    else if ((cycle >= 7'd35 && cycle <= 7'd39) || (cycle >= 7'd63 && cycle <= 7'd70) ||
+             (cycle >= 7'd93 && cycle <= 7'd97))
       trial = 2'd0;
     else
       trial = 2'd3;
@@ -42,7 +43,7 @@ module tracyc_schedule (
     settling = cycle == 7'd39 || cycle == 7'd70;
 
     case (cycle)
-      7'd30, 7'd34, 7'd38, 7'd59, 7'd64, 7'd69, 7'd89, 7'd93, 7'd97: strobe = 1'b1;
+      7'd30, 7'd34, 7'd38, 7'd55, 7'd62, 7'd69, 7'd86, 7'd92, 7'd97: strobe = 1'b1;
       default: strobe = 1'b0;
     endcase
   end

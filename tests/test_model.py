@@ -247,3 +247,10 @@ def test_nominal_header_drops_the_mismatch_libraries(tmp_path):
                                 ".lib /kit/cornerDIO.lib dio_tt\n.option seed=4\n")
     _, again = run_model.nominal_header(path, tmp_path, "twice.spice")
     assert not again
+
+
+def test_block_run_replaces_options_or_fails(tmp_path):
+    # a deck with no such option fails before ngspice runs
+    with pytest.raises(run_model.BenchError, match="no option"):
+        run_model.block_run("ladder", "ladder", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                            options={"xtrtol": 20})

@@ -13,7 +13,7 @@ CONFIG = "signoff/tracyc.toml"
 
 # a bracket of 0.1 LSB puts its middle within 0.05 LSB of the edge
 RESOLUTION_LSB = 0.1
-FIRST_STEP_LSB = 0.8
+FIRST_STEP_LSB = 0.2
 ROUNDS = 8
 
 CONVERSION = re.compile(r"^info: (\S+) mV, ideal code \d+, transistors (\d+), model (\d+), trim (\d)$")

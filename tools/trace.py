@@ -12,12 +12,12 @@ READS = [
     ("phase1_bit1", 34, -50, 1, 1),
     ("phase1_bit0", 38, -50, 1, 2),
     ("residue_1", 43, 450, 1, 3),
-    ("phase2_bit2", 59, -50, 8, 3),
-    ("phase2_bit1", 64, -50, 8, 4),
+    ("phase2_bit2", 55, -50, 8, 3),
+    ("phase2_bit1", 62, -50, 8, 4),
     ("phase2_bit0", 69, -50, 8, 5),
     ("residue_2", 74, 450, 8, 6),
-    ("phase3_bit2", 89, -50, 64, 6),
-    ("phase3_bit1", 93, -50, 64, 7),
+    ("phase3_bit2", 86, -50, 64, 6),
+    ("phase3_bit1", 92, -50, 64, 7),
     ("phase3_bit0", 97, -50, 64, 8),
 ]
 RESIDUES = {"residue_1", "residue_2"}

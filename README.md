@@ -54,7 +54,7 @@ bias --> ota         tracyc_digital (VDDD) --[sg13g2_buf_1]--[level_up]--> every
 
 A conversion runs continuously from the release of RST_N. Each phase searches a ladder code D from 0 to 7 so that the residue u - (D - 4) x 0.4 V lies in [0, 0.4 V). The controller assembles DOUT = 64 D1 + 8 (7 - D2) + D3 and updates DOUT with a one-cycle VALID at cycle 98. The schedule is that of the architecture plan (Conversion): a 22-cycle sample, 5 cycles of transfer and 12 of search in phase 1, and a residue sample, reset, transfer and search in phases 2 and 3. A switch closes on a rising clock edge and opens on a falling edge, so node-A switches open half a cycle before the plate switches move and the two switches of one plate never overlap.
 
-Cs stays on node A for the cycle after the last strobe of phases 1 and 2 (cycles 39 and 70), so that the comparator's kick has left node A before Cs leaves it, and the ladder holds the last trial code through that cycle. It moves to the decided code half a cycle after Cs has left node A, with the residue sample's plates (cycles 40 to 42 and 71 to 73), where node A's feedback factor is high and the step settles within the sample.
+The transfers of phases 2 and 3 leave the ladder at code 4, which is bit 2's trial code, so bit 2 is strobed in the first cycle after each transfer (cycles 55 and 86), 8 cycles after the transfer begins, and bits 1 and 0 take 7 cycles each in phase 2 and 6 and 5 in phase 3. Cs stays on node A for the cycle after the last strobe of phases 1 and 2 (cycles 39 and 70), so that the comparator's kick has left node A before Cs leaves it, and the ladder holds the last trial code through that cycle. It moves to the decided code half a cycle after Cs has left node A, with the residue sample's plates (cycles 40 to 42 and 71 to 73), where node A's feedback factor is high and the step settles within the sample.
 
 RST_N may fall at any time. The controller returns at once to the first cycle of the sample with DOUT at 0 and VALID low. Two register stages pass the release on at the second rising edge, so a release next to a clock edge cannot leave the registers split between two cycles, and the conversion that starts from it is whole. A change of the input needs no reset, because the next sample takes the new input through the source impedance.
 

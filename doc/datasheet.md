@@ -24,13 +24,13 @@ The converter runs continuously from the release of RST_N, one conversion every 
 |---|---|---|
 | phase 1 sample | 22 | the input is sampled on Cs1 with the OTA in unity feedback, which stores its offset |
 | phase 1 transfer | 5 | Cs1 moves its charge onto Cf |
-| phase 1 search | 12 | three strobes resolve D1 |
-| phase 2 residue sample | 5 | Cs1 and Cs7 take the residue from the opposite output |
+| phase 1 search | 13 | three strobes of 4 cycles each resolve D1, and a cycle in which the comparator's kick leaves node A |
+| phase 2 residue sample | 4 | Cs leaves node A, the ladder takes the decided code, and Cs1 and Cs7 take the residue from the opposite output |
 | phase 2 reset | 3 | OTA in unity feedback, ladder back at code 4 |
 | phase 2 transfer | 8 | the residue, amplified by 8 and re-centred by half the full scale, settles on Cf |
-| phase 2 search | 15 | three strobes resolve D2 |
-| phase 3 residue sample, reset, transfer | 16 | as in phase 2 |
-| phase 3 search | 12 | three strobes resolve D3 |
+| phase 2 search | 16 | bit 2 strobed at once, bits 1 and 0 in 7 cycles each, then the kick's cycle |
+| phase 3 residue sample, reset, transfer | 15 | as in phase 2 |
+| phase 3 search | 12 | bit 2 strobed at once, bits 1 and 0 in 6 and 5 cycles |
 | margin | 2 | DOUT and VALID are updated |
 
 DOUT changes at the start of cycle 98 of a conversion, with VALID high for that cycle. The input is sampled in cycles 0 to 21, so the code appears 76 cycles after its sample ends. Capture DOUT on the falling CLK edge while VALID is high.
