@@ -159,4 +159,4 @@ Run the tests, which install the Python packages of `requirements.txt`, build ev
 
     make test
 
-`make gds` alone builds the core's layout, `make rules` measures its LU.b and wide-line spacing, `make gmid` writes the gm/ID tables to `build/gmid/`, `make convert VIN_MV=-403.125` converts another input, and `make plots` redraws the datasheet's plots from the runs that `make test` leaves in `build/`.
+`make gds` alone builds the core's layout, `make rules` measures its LU.b and wide-line spacing, `make gmid` writes the gm/ID tables to `build/gmid/`, `make convert VIN_MV=-403.125` converts another input, and `make plots` redraws the datasheet's plots from the runs that `make test` leaves in `build/`. Two targets run outside CI: `make edges` bisects the lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors at tt, slow_cold and fast_hot beside the model's (the [edges document](doc/edges.md) records them), and `make split` compares, on three mismatch samples at tt, the transfer bench on each sample with the terms that a run without mismatch would give it.

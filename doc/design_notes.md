@@ -20,7 +20,11 @@ Failures met while building tracyc, each with its cause and the fix that was kep
   3. The model took the ladder bench's levels with Cs7's right plates on node A for all three phases. Phase 1 has them on VCM, and the couplings into Cs7's top plates change sides; the phase-1 levels of codes 5 and 6 differ by 1.9 and 0.4 mV at trim 3. The ladder bench now weighs the levels, Cf and Cs1's step in both arrangements, and the model takes each set in its own phases. With them the phase-1 reads agree within 0.08 LSB.
   4. The ladder bench gives no term of the residue sample and transfer. A transfer bench now runs the converter's switch sequence with the OTA in the loop along both residue paths, for three residues each, and the model takes each path's sample and transfer gain and offset from it. It runs on the same corner and mismatch sample as the run it serves: a run of the bench without mismatch, once per corner, with each sample's ladder ratios in place of its own, missed the sample's own bench by 0.035 to 0.052 LSB at the input over three samples at tt (`make split`), and cost the same, because runs share no results.
 
-  Two causes remain, and the trace reads 0.30 and 0.46 LSB. The bit-0 step that takes the ladder to the decided code after Cs has left node A is about 2 mV smaller than the same step with Cs on node A, so the first residue sits 1.9 to 2.2 mV below the model's whenever the last decision is 0; and the previous phase's code moves the next phase's input by 4 to 8 mV (transfer bench with the residue held and D1 at 2, 4 and 5). Both come from couplings of n0, n1 and the ladder plates into the Cs right plates, which float between the residue sample and the transfer: 1.31 fF from n1 into Cs1's and about 1.6 fF from n0, n1 and bit 2's plate into Cs7's, in each half.
+  5. The bit-0 step that takes the ladder to the decided code after Cs has left node A was about 2 mV smaller than the same step with Cs on node A, so the first residue sat 1.9 to 2.2 mV below the model's whenever the last decision was 0, and the previous phase's code moved the next phase's input by 4 to 8 mV (transfer bench with the residue held and D1 at 2, 4 and 5). Both came from couplings of n0, n1 and the ladder plates into Cs's top plates, which float between the residue sample and the transfer (see Core layout). With them shielded the trace read 0.078 LSB at tt at worst over the four inputs, 0.116 LSB at slow_cold and 0.105 LSB at fast_hot.
+  6. At slow_cold the phase-2 bit-1 read lagged the model's by 5.8 mV: a 0.8 V step at the output settles more slowly there than the model's single time constant from the OTA's unity-gain frequency, and 5 cycles left it 0.7 % short. The transfers of phases 2 and 3 leave the ladder at code 4, which is bit 2's trial code, so bit 2 is now strobed in the first cycle after each transfer, 8 cycles after it begins as the residue_settling row measures, and its cycles go to bits 1 and 0: 7 each in phase 2, 6 and 5 in phase 3. slow_cold then reads at most 0.060 LSB.
+
+  What remains is at fast_hot: 0.104 LSB at 3.125 mV, where the phase-1 read at code 6 sits 0.65 mV from the ladder bench's level, and 0.105 LSB at 796.875 mV, where the bit-0 step to the decided code after Cs has left node A in phase 2 is 2.8 mV larger than the ladder bench's; the same step is 3.0 mV larger at tt. The ladder walked with both Cs top plates on VCM, as they are after a search, puts that step 0.5 mV above the arrangement with them on node A, and the transfer bench with the converter's own edges, the ladder at code 1 through the phase-2 search and at code 0 from the residue sample's first edge, holds a residue 0.52 mV above the run held at code 0 throughout (tt, 0.36 V into phase 1). The remaining 2.3 to 2.5 mV therefore come from what the converter has and the bench has not: the comparator on the outputs, its strobe a cycle and a half before Cs leaves node A, and the level shifters' edges. It is not traced yet, and the trace row stands in the pending list at 0.105 LSB.
+- **At fast_hot three of four conversions stopped with "timestep too small" 3.5 us into the run, at the first falling clock edge after the first cycle.** The trim code there became 0 once the core was shielded. With a truncation tolerance of 35, 20 or 10 they run through, but a run at 20 stopped 10.5 ns into the start-up and another at 35 at 3.5 us. The convert command bench now makes a stopped conversion again at 35, 20 and 10 in turn and says so in its log; over the twelve conversions of the four inputs at the three corners every conversion finished within two retries.
 - **Conversions at trim code 1 stopped with "timestep too small" 8.7 ns into the start-up.** Trim code 1 became the code that the procedure picks at tt once the width of code 255 took its upper edge from the phase-1 arrangement. The first time step follows the print step, and with 1 ns in place of 10 ns the conversions run through; their reads agree within 5 uV with a run whose trim lines ramp up over 20 ns, and the run takes no longer.
 
 ## Capacitor core
