@@ -28,7 +28,7 @@ Findings on the plan
      - The drawn core, whose extraction every bench simulates, and the ladder bench in
        ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 18.6 fF on n1, 9.0 fF
        of it to vss, and S2 and the termination are sized from it. The dnl row on
-       the model (linearity) misses at 0.747 LSB in one of 60 samples and stands in the
+       the model (linearity) misses at 0.814 LSB in five of 60 samples and stands in the
        pending list.
    * - 2
      - high
@@ -39,8 +39,8 @@ Findings on the plan
      - The comparator bench over 30 samples (comparator_offset_sigma), the OTA offset bench
        over 30 samples (ota_offset_sigma, pending at 0.421 mV), and the ladder bench on the
        extracted core for the trim's range and its spread under mismatch (trim_reach,
-       ladder_mismatch_sigma). The dnl row on the model (linearity) misses at 0.747 LSB in one
-       of 60 samples and stands in the pending list.
+       ladder_mismatch_sigma). The dnl row on the model (linearity) misses at 0.814 LSB in
+       five of 60 samples and stands in the pending list.
    * - 3
      - high
      - Wired like the ladder, the half-scale step on Cs1 converts +3.125 mV to 312, and
@@ -183,8 +183,8 @@ Findings on the first cut
      - The OTA's offset over 30 samples, a row on the drawn core's best trim, and the dnl row
        on the model to decide whether the comparator must grow.
      - ota_offset_sigma (0.421 mV against 0.35 mV, pending), trim_reach and
-       ladder_mismatch_sigma, and the dnl row on the model, which misses at 0.747 LSB in one of
-       60 samples.
+       ladder_mismatch_sigma, and the dnl row on the model, which misses at 0.814 LSB in five
+       of 60 samples.
    * - 15
      - low
      - The ladder and level_up benches ran in no row.
@@ -215,8 +215,10 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        transistors with no mismatch.
      - The core routes node A away from every net that moves during a hold, under vss shields
        (0.343 fF in all), and the schedule keeps Cs on node A for a cycle after each search.
-     - The trace row on the convert bench (trace), pending; the logic bench's checks of the
-       schedule (logic_failures); ``make edges``.
+     - The trace row on the convert bench (trace), 0.078, 0.060 and 0.105 LSB at tt, slow_cold
+       and fast_hot, pending; the logic bench's checks of the schedule (logic_failures);
+       ``make edges``, where 15 of 18 transistor edges lie within 0.1 LSB of the model's and
+       all within 0.2 LSB.
    * - 28
      - high
      - A read at 1.4 to 1.6 V differential carries the OTA's gain compression, which the
@@ -252,4 +254,4 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        between runs, which the sign-off does not allow, so it costs as much as a run on the
        sample; on three samples at tt it missed the sample's own bench by up to 0.052 LSB
        (``make split``). Each run takes the bench on its own corner and sample.
-     - The CI time in the README.
+     - The CI time in the README: 29.7 minutes on 8 cores.

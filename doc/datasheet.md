@@ -45,18 +45,19 @@ VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V,
 |---|---|---|---|---|---|
 | resolution | | 9 bits | | | |
 | conversion rate | | 10 kS/s | | | |
-| DC code error after trim, four inputs beside the phase-1 thresholds | at most 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | fast_hot, -403.125 mV | schematic, core extracted |
-| DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 1 LSB | | tt, -1196.875 mV | schematic, core extracted |
+| DC code error after trim, four inputs beside the phase-1 thresholds | at most 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | every corner | schematic, core extracted |
+| DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 0 LSB | | tt | schematic, core extracted |
 | code error after a full-scale conversion, and after a reset in phase 2 | at most 1 LSB | 0 LSB | | tt, 796.875 mV | schematic, core extracted |
-| model against transistors, same input and trim | at most 1 LSB | 0 LSB | 1 LSB | fast_hot, -403.125 mV | schematic, core extracted, and model |
-| DNL after trim | at most 0.6 LSB | 0.252 LSB | 0.747 LSB (unmet) | tt sample 16 of 20 | model |
-| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.239 LSB | 0.297 LSB | slow_cold | model |
-| SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.62 dB | 55.56 dB | slow_cold | model with `.noise` estimate |
+| model against transistors, same input and trim | at most 1 LSB | 0 LSB | 0 LSB | every corner | schematic, core extracted, and model |
+| model against transistors along a conversion, input-referred, eleven reads (the project's trace row) | at most 0.1 LSB | 0.078 LSB | 0.105 LSB (unmet) | fast_hot, 796.875 mV | schematic, core extracted, and model |
+| DNL after trim | at most 0.6 LSB | 0.125 LSB | 0.814 LSB (unmet) | fast_hot sample 16 of 20 | model |
+| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.095 LSB | 0.313 LSB | slow_cold | model |
+| SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.76 dB | 55.02 dB | fast_hot | model with `.noise` estimate |
 | power from VDD, references excluded | at most 70 uW at tt | 45.4 uW | | tt | schematic, core extracted |
 | OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
 | OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
 | CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
-| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.007 mV | 0.084 mV | slow_cold | schematic, core extracted |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.005 mV | 0.084 mV | slow_cold | schematic, core extracted |
 | comparator offset, sigma of 30 samples | at most 2 mV | 0.649 mV | | tt | schematic |
 | OTA offset, sigma of 30 samples | at most 0.35 mV | 0.421 mV (unmet) | | tt | schematic |
 | bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
@@ -65,11 +66,11 @@ The power drawn from VDD at each corner, from the same convert runs (schematic, 
 
 | corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| power (uW) | 45.4 | 24.8 | 78.8 |
+| power (uW) | 45.4 | 24.8 | 78.9 |
 
 The specification holds power to 70 uW at the typical corner alone. The current from VDD is 8.3 uA at slow_cold and 21.9 uA at fast_hot. The controller draws about 0.05 uW from VDDD.
 
-`make plots` draws this plot and the others from the tt runs of the same job, and `make core-png` the layout. DNL and INL at tt without mismatch:
+`make plots` draws this plot and the others from the tt runs of the same job, and `make core-png` the layout. DNL and INL at tt without mismatch, from the lower edge of every code found to LSB/128 on the model without noise:
 
 ![DNL and INL against code, tt](linearity.png)
 
@@ -83,7 +84,7 @@ TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, 
 
 The comparator's offset moves only the edge between codes 255 and 256, so it drops out of the distance. The code holds over the temperature and supply ranges.
 
-In the CI runs the procedure picked code 3 at tt, 4 at slow_cold and 2 at fast_hot, and codes 1 to 5 over the mismatch samples.
+In the CI runs the procedure picked code 2 at tt, 4 at slow_cold and 0 at fast_hot without mismatch. Over the mismatch samples it picked codes 0 to 4 at tt, 2 to 6 at slow_cold, and 0 for 18 of the 20 samples at fast_hot, where the range ends.
 
 ## Noise
 
@@ -112,12 +113,13 @@ The settling of the gain-of-8 transfer with a full-scale residue at tt, from the
 
 ## Layout
 
-The drawn capacitor core measures 263.0 um by 213.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 493 standard cells (fill aside) of 7,430.0 um2 on a die of 161.75 um by 161.75 um, with a setup slack of 9.382 ns and a hold slack of 0.099 ns over the slow and fast Liberty corners.
+The drawn capacitor core measures 263.0 um by 213.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um, with a setup slack of 9.388 ns and a hold slack of 0.102 ns over the slow and fast Liberty corners.
 
 ![core layout](core_layout.png)
 
 ## Known limits
 
-- **DNL.** The worst of the 60 mismatch samples reads 0.747 LSB against 0.6 LSB (tt sample 16), and 59 samples meet the row. A termination trim moves the step from code 1 to 2 about 1.5 times as much as code 255, so one trim code can leave about 0.3 LSB on codes 127 and 383, and a sample's offsets can tip the trim to the neighbouring code. Over the 60 samples of the CI job's linearity runs (model) the seven codes below the phase-1 thresholds spread with a sigma of 0.19 to 0.27 LSB, so with the specified 3-bit termination trim and the plan's unit size the worst of 60 samples is expected near 0.7 LSB, and the row stands unmet at its best figure.
+- **DNL.** The worst of the 60 mismatch samples reads 0.814 LSB against 0.6 LSB (fast_hot sample 16), and 55 samples meet the row (model). At fast_hot the trim picks its lowest code for 18 of the 20 samples, so a sample that needs less finds none, and a termination trim also moves the other phase-1 steps by up to 0.7 times what it moves code 255.
+- **Model along a conversion.** At fast_hot the model follows the transistors within 0.105 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.078 and 0.060 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lie within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB (`make edges`, the edges document).
 - **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. A longer input pair with larger loads and Miller capacitors gives 0.300 mV on the schematic (`signoff sim signoff/tracyc.toml ota_offset --corner tt` on that netlist, outside CI; design notes, OTA), but it waits until the conversion benches run with it without stalling.
 - **Corners.** The rows are judged at the three corners above. The crossings of the specification's ranges are run outside CI, and one of them, ss transistors with bcs passives at -40 C and 3.0 V, has no corner of its own in CI.

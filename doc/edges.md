@@ -1,6 +1,6 @@
 # Code edges on transistors
 
-`make edges` finds the lower edges of codes 127, 128, 255, 256, 383 and 384 in whole conversions on transistors, with the capacitor core extracted, at tt, slow_cold and fast_hot, each at the trim code that the trim procedure picks for that corner, beside the same edges of the model with the parameters of the same corner (`tools/edges.py`). Each search starts at the model's edge, steps 0.2 LSB away from it until the transistor edge is bracketed, and halves the bracket to 0.1 LSB, whose middle the table gives, so every transistor edge is known to 0.05 LSB. A conversion that converts the same input on both sides of a bracket is judged by its code alone. Every conversion of a corner runs through `signoff sim signoff/tracyc.toml convert --corner CORNER --at vin_mv=LEVEL`, which trims the part and builds the model's parameters anew, so the model's edges come from the linearity bench of the same corner run the same way.
+`make edges` finds the lower edges of codes 127, 128, 255, 256, 383 and 384 in whole conversions on transistors, with the capacitor core extracted, at tt, slow_cold and fast_hot, each at the trim code that the trim procedure picks for that corner, beside the same edges of the model with the parameters of the same corner (`tools/edges.py`). Each search starts at the model's edge, steps 0.2 LSB away from it until the transistor edge is bracketed, and halves the bracket to 0.1 LSB, whose middle the table gives, so every transistor edge is known to 0.05 LSB. Each conversion serves the search by its code alone, whatever its other rows read there. Every conversion of a corner runs through `signoff sim signoff/tracyc.toml convert --corner CORNER --at vin_mv=LEVEL`, which trims the part and builds the model's parameters anew, so the model's edges come from the linearity bench of the same corner run the same way.
 
 The table below is from one run of `make edges` on the design of this repository, 54 conversions on transistors in three rounds.
 
