@@ -254,4 +254,4 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        between runs, which the sign-off does not allow, so it costs as much as a run on the
        sample; on three samples at tt it missed the sample's own bench by up to 0.052 LSB
        (``make split``). Each run takes the bench on its own corner and sample.
-     - The CI time in the README: 29.7 minutes on 8 cores.
+     - The CI time in the README: 29.7 and 28.2 minutes on 8 cores.

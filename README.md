@@ -140,7 +140,7 @@ The trace row reads at most 0.078 LSB at tt (796.875 mV), 0.060 LSB at slow_cold
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it; it was not rerun on the present core and schedule. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 2.4 to 2.8 minutes (ngspice 45, one thread, gear method with KLU and a truncation tolerance of 50), and its block simulations, transfer terms and trim 1.2 to 2.1 minutes more. Four of the eight conversions at slow_cold and fast_hot stopped with "timestep too small" early in the run and finished at a tighter tolerance, at a cost of up to 1.3 minutes. The job (`.ci/run` with an empty HOME) took 29.7 minutes of wall time on 8 cores against the project's budget of 30 minutes, 27.7 of them in `signoff run signoff/tracyc.toml`.
+In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 2.4 to 2.8 minutes (ngspice 45, one thread, gear method with KLU and a truncation tolerance of 50), and its block simulations, transfer terms and trim 1.2 to 2.1 minutes more. Four of the eight conversions at slow_cold and fast_hot stopped with "timestep too small" early in the run and finished at a tighter tolerance, at a cost of up to 1.3 minutes. The job (`.ci/run` with an empty HOME) took 29.7 minutes of wall time on 8 cores against the project's budget of 30 minutes, 27.7 of them in `signoff run signoff/tracyc.toml`; a second job on a clean clone of the next commit took 28.2 minutes with the same figures.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 
