@@ -381,10 +381,7 @@ def split_job(settings, folder):
         raise BenchError("the split compares a mismatch sample with the nominal core; this run has no mismatch")
     amplifier = amplifier_figures(folder / "blocks", header, netlist)
     ladder = ladder_figures(folder / "blocks", header, netlist, TRANSFER_TRIM)
-    reads = transfer.parse_transfer(block_run("transfer", "transfer", header, netlist, folder / "blocks",
-                                              {"trim_code": TRANSFER_TRIM}))
-    direct = transfer.transfer_terms(reads, ladder[TRANSFER_TRIM]["levels"], amplifier["ota_gain"],
-                                     amplifier["ota_offset_v"])
+    direct = residue_terms(folder / "blocks", header, netlist, ladder, TRANSFER_TRIM, amplifier)
     split = split_terms(folder / "split", header, netlist, ladder, TRANSFER_TRIM, amplifier)
     for name in direct:
         print(f"info: {name}: sample's own bench {direct[name]:.7g}, split {split[name]:.7g}")
@@ -501,21 +498,17 @@ def transistor_conversion(settings, folder, trim_code, level_mv):
     each of the tighter tolerances in turn, and says so."""
     arguments = (settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder, {"trim_code": trim_code},
                  {"vin_mv": level_mv})
-    name = "transistors"
-    try:
-        return block_run("convert", name, *arguments, converter_levels(folder / name))
-    except BenchError:
-        if "Timestep too small" not in (folder / name / "run.log").read_text():
-            raise
-    for tolerance in RETRY_TRUNCATIONS:
-        print(f"info: {name} stopped with \"timestep too small\"; the conversion runs again with a truncation tolerance of {tolerance}")
-        name = f"transistors_xtrtol{tolerance}"
+    for tolerance in [None] + RETRY_TRUNCATIONS:
+        name = "transistors" if tolerance is None else f"transistors_xtrtol{tolerance}"
+        if tolerance is not None:
+            print(f"info: the conversion stopped with \"timestep too small\" and runs again with a truncation tolerance of {tolerance}")
         try:
-            return block_run("convert", name, *arguments, converter_levels(folder / name), {"xtrtol": tolerance})
+            return block_run("convert", name, *arguments, converter_levels(folder / name),
+                             None if tolerance is None else {"xtrtol": tolerance})
         except BenchError:
             if "Timestep too small" not in (folder / name / "run.log").read_text():
                 raise
-    raise BenchError(f"the conversion stopped with \"timestep too small\" at every truncation tolerance")
+    raise BenchError("the conversion stopped with \"timestep too small\" at every truncation tolerance")
 
 
 def trace_figure(figures, trace_file, transistor_code, model_code):

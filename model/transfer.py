@@ -10,7 +10,6 @@ NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 RESIDUE_INFO = re.compile(
     rf"^info: residue (\d+), vin {NUMBER} V, codes ([0-7]) ([0-7]) ([0-7]), outputs"
     rf" {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER} V$")
-NAMES = ["sample_gain", "sample_offset", "transfer_gain", "transfer_offset"]
 
 
 class TransferError(ValueError):

@@ -254,3 +254,53 @@ def test_block_run_replaces_options_or_fails(tmp_path):
     with pytest.raises(run_model.BenchError, match="no option"):
         run_model.block_run("ladder", "ladder", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
                             options={"xtrtol": 20})
+
+
+def fake_conversions(monkeypatch, tmp_path, stops):
+    """block_run standing in for ngspice: the first `stops` runs stop with "timestep too small"."""
+    runs = []
+
+    def block_run(bench, name, header, netlist, folder, parameters=None, defines=None, levels_above="", options=None):
+        runs.append((name, options))
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        if len(runs) <= stops:
+            (folder / name / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06\n")
+            raise run_model.BenchError(f"{name}: ngspice exited with 1")
+        (folder / name / "run.log").write_text("code = 256\n")
+        return "code = 256\n"
+
+    monkeypatch.setattr(run_model, "block_run", block_run)
+    monkeypatch.setattr(run_model, "converter_levels", lambda folder: "")
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    return runs, lambda: run_model.transistor_conversion(settings, tmp_path, 2, 3.125)
+
+
+def test_a_stopped_conversion_runs_again_at_each_tighter_tolerance(monkeypatch, tmp_path, capsys):
+    runs, conversion = fake_conversions(monkeypatch, tmp_path, 2)
+    assert conversion() == "code = 256\n"
+    assert runs == [("transistors", None), ("transistors_xtrtol35", {"xtrtol": 35}),
+                    ("transistors_xtrtol20", {"xtrtol": 20})]
+    assert capsys.readouterr().out.count("runs again") == 2
+
+
+def test_a_conversion_that_stops_at_every_tolerance_fails(monkeypatch, tmp_path):
+    runs, conversion = fake_conversions(monkeypatch, tmp_path, 4)
+    with pytest.raises(run_model.BenchError, match="every truncation tolerance"):
+        conversion()
+    assert len(runs) == 4
+
+
+def test_a_conversion_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    runs = []
+
+    def block_run(bench, name, header, netlist, folder, *arguments):
+        runs.append(name)
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        (folder / name / "run.log").write_text("Error: singular matrix\n")
+        raise run_model.BenchError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(run_model, "block_run", block_run)
+    monkeypatch.setattr(run_model, "converter_levels", lambda folder: "")
+    with pytest.raises(run_model.BenchError):
+        run_model.transistor_conversion({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, tmp_path, 2, 3.125)
+    assert runs == ["transistors"]

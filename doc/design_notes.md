@@ -92,6 +92,9 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The first mode-change runs of the convert bench were void.** `sum` is not a vector function in ngspice 45, so the bench counts VALID pulses as length times mean. `meas tran code find code` replaced the vector `code` with its scalar result, so a later find on it failed with "out of interval", and the DOUT vector is now `dout_code`.
 - **The run of two conversions took the first conversion's VALID for the judged one.** The first VALID comes at 100.0 us, just after the 100 us shift where the search began. The search now starts 50 us into the judged conversion.
 - **The convert bench showed 0.8 % of excess gain in the phase 2 and phase 3 transfers.** It read the output 0.4 us into each strobe cycle, when the comparator's kick-back had moved the outputs by about 14 mV, mostly after the decision. The waveform 3 us before the strobe matched 1.6 V - 8 r within 0.5 mV. The bench now reads the output 50 ns before each strobe.
+- **The model's trace read list did not compile.** Icarus does not take unpacked array parameters, so the eleven read cycles are variables set in an initial block.
+- **The transfer bench's reads carried only seven digits.** `meas` keeps seven and `echo` six, too few for a charge ratio read from a 1.6 V output. The deck interpolates each read from the waveform itself and writes it from its integer parts. `compose` read a list of values with a negative one as a subtraction, so the deck sets its inputs one at a time.
+- **The first `make edges` run stopped in its first round.** `signoff sim` exits with 1 when a row misses, as the trace row did at an input beside an edge, and the script took that for a failed run. It now judges each run by the conversion line of its own log, and a run without one fails.
 
 ## Controller flow
 
