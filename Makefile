@@ -92,6 +92,7 @@ pytest: deps
 
 signoff: all
 	signoff run signoff/core.toml
+	signoff run signoff/ota_corners.toml
 	signoff run signoff/tracyc.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

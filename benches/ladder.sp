@@ -82,10 +82,13 @@ eresidue_b cs_to_residue_bar 0 vol='v(vdd) - v(cs_to_residue)'
 von on 0 {vh}
 voff off 0 0
 
-* trim code, stepped by alterparam below; all_trims=0 runs trim_code alone, for mismatch samples
-.param bit2=0 bit1=0 bit0=0 all_trims=1 trim_code=4
+* trim code, stepped by alterparam below; all_trims=0 runs trim_code alone, for mismatch samples.
+* trimmed=1 steps the eight codes at the corner, then again at 27 C and 3.3 V, where a part is trimmed,
+* and prints the corner's worst phase-1 step error at the code that is best there.
+.param bit2=0 bit1=0 bit0=0 all_trims=1 trim_code=4 trimmed=0
 .csparam every_trim={all_trims}
 .csparam only_trim={trim_code}
+.csparam as_trimmed={trimmed}
 vtrim2 trim2 0 {bit2*vdd}
 vtrim2_b trim2_b 0 {(1-bit2)*vdd}
 vtrim1 trim1 0 {bit1*vdd}
@@ -109,11 +112,27 @@ xcore vinp vinn vrefp vrefn vcm ap an outp outn
 set num_threads=1
 save ap an
 let best = 1e9
+let best_trim = 0
 let trim = 0
 let codes = 8
 if every_trim = 0
   let trim = only_trim
   let codes = 1
+end
+let corner_worst = vector(8)
+let passes = 1
+if as_trimmed = 1
+  let passes = 2
+end
+let pass = 1
+repeat $&passes
+
+* the second pass of a trimmed part, at the trim's own temperature and supply
+if pass = 2
+  option temp=27
+  alterparam vdd=3.3
+  let trim = 0
+  let best = 1e9
 end
 repeat $&codes
   let t2 = floor(trim/4)
@@ -201,9 +220,13 @@ repeat $&codes
   let e56 = ((m6 - m5)/input_scale - 0.4)/6.25m
   let e67 = ((m7 - m6)/input_scale - 0.4)/6.25m
   echo "info: trim $&trim, phase 1 step errors $&e01 $&e12 $&e23 $&e34 $&e45 $&e56 $&e67 LSB"
+  compose errors values $&e01 $&e12 $&e23 $&e34 $&e45 $&e56 $&e67
+  if pass = 1
+    let corner_worst[$&trim] = vecmax(abs(errors))
+  end
 
   * figures of phases 2 and 3 at the mid trim code, levels in units of their own 0.4 V
-  if trim = 4
+  if trim = 4 & pass = 1
     let unit = 0.4*step/1.6
     let level0 = l0/unit
     let level1 = l1/unit
@@ -223,12 +246,23 @@ repeat $&codes
     echo "step_v = $&step"
     echo "width_error_mid_lsb = $&error"
   end
-  echo "width_error_trim$&trim = $&error"
+  if pass = 1
+    echo "width_error_trim$&trim = $&error"
+  end
   if abs(error) < best
     let best = abs(error)
+    let best_trim = trim
   end
   let trim = trim + 1
 end
-echo "best_error_lsb = $&best"
+if pass = 1
+  echo "best_error_lsb = $&best"
+else
+  let worst = corner_worst[best_trim]
+  echo "trimmed_code = $&best_trim"
+  echo "step_error_lsb = $&worst"
+end
+let pass = pass + 1
+end
 .endc
 .end

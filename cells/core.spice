@@ -78,25 +78,26 @@ xs1_2 n1 n0 cap_cmim w=12.5u l=12.5u
 
 * termination, smaller than a unit by the extracted wiring on n0 (about 40 fF, half of it to ground),
 * so that the trim reaches a zero code 255 width error at every corner
-xterm n0 vcm cap_cmim w=11.05u l=11.05u
+xterm n0 vcm cap_cmim w=10.62u l=10.62u
 
-* trim, about 0.3 LSB a step; each plate's wiring and switches join n0 when the bit is off, so the
-* capacitors are sized from the extracted core to weigh about 1 : 2 : 4 on n0 (ladder bench, tt)
-xtrim0 n0 trim_plate0 cap_cmim w=1.41u l=1.41u
-xtrim1_1 n0 trim_plate1 cap_cmim w=1.4u l=1.4u
-xtrim1_2 n0 trim_plate1 cap_cmim w=1.4u l=1.4u
-xtrim2_1 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
-xtrim2_2 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
-xtrim2_3 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
-xtrim2_4 n0 trim_plate2 cap_cmim w=1.29u l=1.29u
+* trim, 0.225 LSB a step at tt. A bit set puts its capacitor and the plate's coupling to n0 on n0;
+* a bit clear puts the plate's stray (wires to vss, the switches' junctions) there instead, so each
+* capacitor is sized from the extracted core to exceed its plate's stray by 1, 2 or 4 trim steps
+xtrim0 n0 trim_plate0 cap_cmim w=2.01u l=2.01u
+xtrim1_1 n0 trim_plate1 cap_cmim w=2.11u l=2.11u
+xtrim1_2 n0 trim_plate1 cap_cmim w=2.11u l=2.11u
+xtrim2_1 n0 trim_plate2 cap_cmim w=2.13u l=2.13u
+xtrim2_2 n0 trim_plate2 cap_cmim w=2.13u l=2.13u
 
-* trim plates: to VCM when set, else shorted to n0 so the capacitor holds no charge
-xtrim_on0 trim_plate0 trim0 vcm vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_off0 trim_plate0 trim0_b n0 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_on1 trim_plate1 trim1 vcm vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_off1 trim_plate1 trim1_b n0 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_on2 trim_plate2 trim2 vcm vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_off2 trim_plate2 trim2_b n0 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* trim plates: to VCM when set, else shorted to n0 so the capacitor holds no charge. Both are
+* transmission gates: n0 rises to about 2.3 V at code 7, where an nmos with its gate at 3.0 V opens
+* at ss and -40 C, and the plate it left would take its stray capacitance off n0 with bit 1 high.
+xtrim_on0 trim_plate0 vcm trim0 trim0_b vdd vss tg wn=0.3u wp=0.3u
+xtrim_off0 trim_plate0 n0 trim0_b trim0 vdd vss tg wn=0.3u wp=0.3u
+xtrim_on1 trim_plate1 vcm trim1 trim1_b vdd vss tg wn=0.3u wp=0.3u
+xtrim_off1 trim_plate1 n0 trim1_b trim1 vdd vss tg wn=0.3u wp=0.3u
+xtrim_on2 trim_plate2 vcm trim2 trim2_b vdd vss tg wn=0.3u wp=0.3u
+xtrim_off2 trim_plate2 n0 trim2_b trim2 vdd vss tg wn=0.3u wp=0.3u
 
 * ladder node reset, minimum NMOS so that n1 stays light; 148 uA/um at vgs 1.7 V (nmos_l450)
 * still resets the ladder nodes in nanoseconds

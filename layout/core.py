@@ -8,14 +8,15 @@ import gdstk
 UNIT_WIDTH = 12.5
 S2_WIDTH = 12.52
 BIT2_WIDTH = 12.51
-TERM_WIDTH = 11.05
-TRIM0_WIDTH = 1.41
-TRIM1_WIDTH = 1.4
-TRIM2_WIDTH = 1.29
+TERM_WIDTH = 10.62
+TRIM0_WIDTH = 2.01
+TRIM1_WIDTH = 2.11
+TRIM2_WIDTH = 2.13
 SWITCHES = {
     "small": ((0.3, 0.45), (0.6, 0.4)),
     "medium": ((0.5, 0.45), (1.0, 0.4)),
     "large": ((1.0, 0.45), (2.0, 0.4)),
+    "trim": ((0.3, 0.45), (0.3, 0.4)),
 }
 MINIMUM_NMOS = (0.3, 0.45)
 
@@ -40,14 +41,14 @@ PAD = {"m1": 0.3, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.62, "tm1": 1.64}
 CUT = {"v1": 0.19, "v2": 0.19, "v3": 0.19, "v4": 0.19, "tv1": 0.42}
 WIRE = {"m1": 0.3, "m2": 0.3, "m3": 0.3, "m4": 0.3, "m5": 0.6, "tm1": 2.0}
 
-# control lines: those of the transmission gates come in pairs, the others drive nmos alone
+# control lines: those of the transmission gates come in pairs; the ladder reset and each trim line have a track of their own
 CONTROLS = [
     "unity", "cf_to_out", "cf_to_vcm", "cs1_to_a", "cs1_to_vcm", "cs7_to_a", "cs7_to_vcm",
     "cs1_to_in", "cs1_left_vcm", "cs1_to_ref", "cs_to_residue", "cs7_left_vcm",
     "bit_high2", "bit_high1", "bit_high0", "bit_low2", "bit_low1", "bit_low0",
 ]
-NMOS_ONLY_CONTROLS = ["ladder_reset", "trim2", "trim1", "trim0", "trim2_b", "trim1_b", "trim0_b"]
-CONTROL_TRACKS = [name for net in CONTROLS for name in (net, net + "_b")] + NMOS_ONLY_CONTROLS
+SINGLE_CONTROLS = ["ladder_reset", "trim2", "trim1", "trim0", "trim2_b", "trim1_b", "trim0_b"]
+CONTROL_TRACKS = [name for net in CONTROLS for name in (net, net + "_b")] + SINGLE_CONTROLS
 
 # vcm keeps the outputs off the control lines; references sit between the busy nets
 DATA = ["vcm", "outp", "vrefp", "outn", "vrefn", "vinp", "vinn"]
@@ -103,12 +104,12 @@ ROW = [
     ("medium", "bit_low0", "plate0", "low"),
     ("pass", None, None, None),
     ("nmos", "ladder_reset", "n0", "vcm"),
-    ("nmos", "trim0", "trim_plate0", "vcm"),
-    ("nmos", "trim0_b", "trim_plate0", "n0"),
-    ("nmos", "trim1", "trim_plate1", "vcm"),
-    ("nmos", "trim1_b", "trim_plate1", "n0"),
-    ("nmos", "trim2", "trim_plate2", "vcm"),
-    ("nmos", "trim2_b", "trim_plate2", "n0"),
+    ("trim", "trim0", "trim_plate0", "vcm"),
+    ("trim", "trim0_b", "trim_plate0", "n0"),
+    ("trim", "trim1", "trim_plate1", "vcm"),
+    ("trim", "trim1_b", "trim_plate1", "n0"),
+    ("trim", "trim2", "trim_plate2", "vcm"),
+    ("trim", "trim2_b", "trim_plate2", "n0"),
     ("shield", None, None, None),
     ("small", "unity", "a", "out"),
     ("small", "cs1_to_a", "cs1_right", "a"),
@@ -120,13 +121,10 @@ ROW = [
     ("medium", "bit_low2", "plate2", "low"),
 ]
 
-# trim site pitch, fixed for trim capacitors up to 1.5 um (um)
-TRIM_SITE = 3.3
-
 # heights from the array centre (um)
 TRIM_ROW1 = -3 * PITCH - 8.8
-TRIM_ROW2 = TRIM_ROW1 - 3.4
-TRIM_EXIT = TRIM_ROW2 - 2.4
+TRIM_ROW2 = TRIM_ROW1 - 5.0
+TRIM_EXIT = TRIM_ROW2 - 2.8
 BUS_TOP = TRIM_EXIT - 1.8
 BUS_BOTTOM = BUS_TOP - (len(ARRAY_BUS) - 1) * BUS_PITCH
 NTAP = BUS_BOTTOM - 1.5
@@ -561,21 +559,23 @@ class Half:
         self.exit("cf_far", [(PITCH + 3.0, y), (channel(2, 2), y)])
 
     def draw_trim(self):
-        """Trim capacitors under the termination: the trim1 pair and trim0, then the trim2 four."""
-        # The sites stay put for any trim size up to 1.5 um, so resizing a bit leaves every wire and
-        # its coupling as it was and only the capacitor changes.
-        site = TRIM_SITE
-        rows = [(TRIM_ROW1, [(-site, TRIM1_WIDTH), (0.0, TRIM1_WIDTH), (site, TRIM0_WIDTH)]),
-                (TRIM_ROW2, [(x * site, TRIM2_WIDTH) for x in (-1.5, -0.5, 0.5, 1.5)])]
+        """Trim capacitors under the termination: the trim1 pair and trim0, then the trim2 pair."""
+        # Plates of different bits keep 1.8 um apart under the n0 top plate metal, so that no bit's
+        # plate couples to another's: such a coupling adds to a code once one bit is on and the other
+        # off, and makes the steps uneven.
+        rows = [(TRIM_ROW1, [(-4.4, TRIM1_WIDTH), (-1.6, TRIM1_WIDTH), (3.4, TRIM0_WIDTH)]),
+                (TRIM_ROW2, [(-1.5, TRIM2_WIDTH), (1.5, TRIM2_WIDTH)])]
         for y, units in rows:
             for x, width in units:
                 self.place(cell_name("cmim", width, width), x - width / 2, y - width / 2)
-            self.rect("tm1", units[0][0] - 0.82, y - 0.82, units[-1][0] + 0.82, y + 0.82)
-        self.rect("m5", -site, TRIM_ROW1 - 0.3, 0.0, TRIM_ROW1 + 0.3)
-        self.rect("m5", -1.5 * site, TRIM_ROW2 - 0.3, 1.5 * site, TRIM_ROW2 + 0.3)
+            # the joining strip stands past the capacitors' edges, so that it leaves no notch beside them (MIM.e)
+            half = max(width for _, width in units) / 2 + 0.2
+            self.rect("tm1", units[0][0] - 0.82, y - half, units[-1][0] + 0.82, y + half)
+        self.rect("m5", -4.4, TRIM_ROW1 - 0.3, -1.6, TRIM_ROW1 + 0.3)
+        self.rect("m5", -1.5, TRIM_ROW2 - 0.3, 1.5, TRIM_ROW2 + 0.3)
 
         # n0 joins the termination and both rows, then drops to the bus
-        x_n0 = 0.5 * site
+        x_n0 = 0.9
         term = (0.0, -3 * PITCH, TERM_WIDTH)
         top = -3 * PITCH - self.plate_half(term, "tm1")
         self.rect("tm1", x_n0 - 0.82, top + 0.1, x_n0 + 0.82, TRIM_EXIT - 0.5)
@@ -583,12 +583,21 @@ class Half:
         self.exit("n0", [(x_n0, TRIM_EXIT)])
 
         # bottom plates to their switches
-        for net, x_tab, x, y in (("trim_plate1", -site - TRIM1_WIDTH / 2 - 0.6, -2.1 * site, TRIM_ROW1),
-                                 ("trim_plate0", site + TRIM0_WIDTH / 2 + 0.6, 2.1 * site, TRIM_ROW1)):
+        for net, x_tab, x, y in (("trim_plate1", -4.4 - TRIM1_WIDTH / 2 - 0.6, -6.93, TRIM_ROW1),
+                                 ("trim_plate0", 3.4 + TRIM0_WIDTH / 2 + 0.6, 6.93, TRIM_ROW1)):
             self.rect("m5", min(x_tab, x), y - 0.3, max(x_tab, x), y + 0.3)
             self.stack(x, y, "m3", "m5")
             self.exit(net, [(x, y)])
-        x = -0.5 * site
+
+        # vss between trim_plate1 and plate1's column, and between trim_plate0 and node A's drop
+        # each ties to the vss track below the plate's own, its via set off from plate1's column
+        for x, tie, net in ((-7.5, -7.2, "trim_plate1"), (8.1, 8.1, "trim_plate0")):
+            below = bus_track(net) - BUS_PITCH
+            self.wire("m4", [(x, TRIM_ROW1 + 1.0), (x, below), (tie, below)])
+            self.stack(tie, below, "m3", "m4")
+            self.verticals.append((x, True))
+
+        x = -1.5
         self.rect("m5", x - 0.3, TRIM_ROW2 - TRIM2_WIDTH / 2 - 0.6, x + 0.3, TRIM_EXIT)
         self.stack(x, TRIM_EXIT, "m3", "m5")
         self.exit("trim_plate2", [(x, TRIM_EXIT)])
@@ -613,7 +622,7 @@ class Half:
                 self.switch(x, control, None, near, far, MINIMUM_NMOS, None)
             else:
                 nmos, pmos = SWITCHES[size]
-                self.switch(x, control, control + "_b", near, far, nmos, pmos)
+                self.switch(x, control, complement(control), near, far, nmos, pmos)
             for c, net in columns:
                 if up(net):
                     self.verticals.append((c, net in SENSITIVE))
@@ -731,6 +740,11 @@ class Half:
             for y in shields:
                 self.stack(x, y, "m3", "m4")
             self.stack(x, PTAP, "m1", "m4")
+
+
+def complement(control):
+    """The other line of a control pair; a trim's off switch takes trim_b on its nmos and trim on its pmos."""
+    return control[:-2] if control.endswith("_b") else control + "_b"
 
 
 def near_column(control):
