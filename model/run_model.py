@@ -392,27 +392,34 @@ def split_job(settings, folder):
 def transition_levels(model, parameters, trim_code, folder, passes=EDGE_PASSES):
     """Lower edge of each code 1..511 of the noise-free model: a ramp of LSB/4 steps brackets every
     edge, and each pass converts the middle of every bracket and halves it. The model is monotonic,
-    so a missing code's two edges share one bracket and coincide."""
+    so a missing code's two edges share one bracket and coincide. The ramp runs 10 mV past full scale
+    at each end; codes that it never reaches are missing too, their edges at the ramp's end."""
     step = LSB_MV / 4
     ramp = [-1610.0 + step * index for index in range(int(3220.0 / step) + 1)]
     codes = [code for _, code in convert(model, parameters, ramp, trim_code, folder, "ramp")]
-    if codes[0] != 0 or codes[-1] != 511:
-        raise BenchError(f"the ramp from {ramp[0]} to {ramp[-1]} mV reads codes {codes[0]} to {codes[-1]}")
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise BenchError(f"the ramp from {ramp[0]} to {ramp[-1]} mV reads codes that fall back")
 
-    # brackets: below the edge, at or above it
+    # brackets: below the edge, at or above it; a bracket of zero width is an edge beyond the ramp
     brackets = []
     for code in range(1, 512):
-        above = next(index for index, value in enumerate(codes) if value >= code)
-        brackets.append([ramp[above - 1], ramp[above]])
+        if code <= codes[0]:
+            brackets.append([ramp[0], ramp[0]])
+        elif code > codes[-1]:
+            brackets.append([ramp[-1], ramp[-1]])
+        else:
+            above = next(index for index, value in enumerate(codes) if value >= code)
+            brackets.append([ramp[above - 1], ramp[above]])
 
     # halving passes, each middle converted once
     for number in range(passes):
-        middles = sorted({(low + high) / 2 for low, high in brackets})
+        middles = sorted({(low + high) / 2 for low, high in brackets if low < high})
         pairs = convert(model, parameters, middles, trim_code, folder, f"edges{number}")
         read = {middle: code for middle, (_, code) in zip(middles, pairs)}
         for code, bracket in enumerate(brackets, 1):
             middle = (bracket[0] + bracket[1]) / 2
-            bracket[int(read[middle] >= code)] = middle
+            if bracket[0] < bracket[1]:
+                bracket[int(read[middle] >= code)] = middle
     return [(low + high) / 2 for low, high in brackets], step / 2 ** passes
 
 

@@ -221,6 +221,22 @@ def test_transition_levels_follow_a_moved_threshold(model, tmp_path):
         assert edges[190] == pytest.approx(-406.25, abs=0.01 * LSB_MV)
 
 
+def test_transition_levels_count_codes_beyond_the_ramp_as_missing(model, tmp_path):
+    # a phase-1 step of 1.5 V against 1.6 V scales the input by 15/16, so each code is 6.667 mV wide:
+    # codes 1 to 14 lie below the ramp's start at -1610 mV and codes 498 to 511 above its end
+    path = tmp_path / "parameters.txt"
+    run_model.write_parameters(ideal_parameters(first_step_v=1.5), path)
+    edges, resolution = run_model.transition_levels(model, path, 4, tmp_path)
+    result = run_model.measure.from_edges([math.nan] + edges, resolution)
+    assert result.missing == list(range(1, 14)) + list(range(498, 511))
+    assert edges[299] == pytest.approx(44 * LSB_MV * 16 / 15, abs=0.01 * LSB_MV)
+
+    # a step of 1.7 V narrows the range, and every code lies on the ramp
+    run_model.write_parameters(ideal_parameters(first_step_v=1.7), path)
+    edges, resolution = run_model.transition_levels(model, path, 4, tmp_path)
+    assert run_model.measure.from_edges([math.nan] + edges, resolution).missing == []
+
+
 def test_split_effect_refers_each_path_to_the_input():
     ideal = run_model.ideal_parameters()
     terms = {name: value for name, value in ideal.items() if name.startswith(("sample_", "transfer_"))}
