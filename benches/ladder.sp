@@ -220,7 +220,15 @@ repeat $&codes
   let e56 = ((m6 - m5)/input_scale - 0.4)/6.25m
   let e67 = ((m7 - m6)/input_scale - 0.4)/6.25m
   echo "info: trim $&trim, phase 1 step errors $&e01 $&e12 $&e23 $&e34 $&e45 $&e56 $&e67 LSB"
-  compose errors values $&e01 $&e12 $&e23 $&e34 $&e45 $&e56 $&e67
+  * compose would read a minus sign between two values as a subtraction
+  let errors = vector(7)
+  let errors[0] = e01
+  let errors[1] = e12
+  let errors[2] = e23
+  let errors[3] = e34
+  let errors[4] = e45
+  let errors[5] = e56
+  let errors[6] = e67
   if pass = 1
     let corner_worst[$&trim] = vecmax(abs(errors))
   end

@@ -84,10 +84,10 @@ xterm n0 vcm cap_cmim w=10.62u l=10.62u
 * a bit clear puts the plate's stray (wires to vss, the switches' junctions) there instead, so each
 * capacitor is sized from the extracted core to exceed its plate's stray by 1, 2 or 4 trim steps
 xtrim0 n0 trim_plate0 cap_cmim w=2.01u l=2.01u
-xtrim1_1 n0 trim_plate1 cap_cmim w=2.11u l=2.11u
-xtrim1_2 n0 trim_plate1 cap_cmim w=2.11u l=2.11u
-xtrim2_1 n0 trim_plate2 cap_cmim w=2.13u l=2.13u
-xtrim2_2 n0 trim_plate2 cap_cmim w=2.13u l=2.13u
+xtrim1_1 n0 trim_plate1 cap_cmim w=1.89u l=1.89u
+xtrim1_2 n0 trim_plate1 cap_cmim w=1.89u l=1.89u
+xtrim2_1 n0 trim_plate2 cap_cmim w=2.25u l=2.25u
+xtrim2_2 n0 trim_plate2 cap_cmim w=2.25u l=2.25u
 
 * trim plates: to VCM when set, else shorted to n0 so the capacitor holds no charge. Both are
 * transmission gates: n0 rises to about 2.3 V at code 7, where an nmos with its gate at 3.0 V opens

@@ -10,8 +10,8 @@ S2_WIDTH = 12.52
 BIT2_WIDTH = 12.51
 TERM_WIDTH = 10.62
 TRIM0_WIDTH = 2.01
-TRIM1_WIDTH = 2.11
-TRIM2_WIDTH = 2.13
+TRIM1_WIDTH = 1.89
+TRIM2_WIDTH = 2.25
 SWITCHES = {
     "small": ((0.3, 0.45), (0.6, 0.4)),
     "medium": ((0.5, 0.45), (1.0, 0.4)),
@@ -65,8 +65,8 @@ HALF_PORTS = {
 SENSITIVE = {"a", "cs1_right", "cs7_right", "n0", "n1", "trim_plate0", "trim_plate1", "trim_plate2"}
 
 # array bus of a half: node A's group, n0's group and the driven plates, vss between the groups
-ARRAY_BUS = ["vss", "a", "vss", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate0", "vss", "trim_plate1", "vss",
-             "trim_plate2", "vss", "cs7_left", "cs1_left", "cf_far", "vss", "plate2", "plate1", "plate0", "vcm", "ladder_reset",
+ARRAY_BUS = ["vss", "a", "vss", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate2", "vss", "trim_plate1", "vss",
+             "trim_plate0", "vss", "cs7_left", "cs1_left", "cf_far", "vss", "plate2", "plate1", "plate0", "vcm", "ladder_reset",
              "vss"]
 
 # The plates that move while node A holds a charge run on Metal2 under a Metal3 vss plate, so that the node A,
@@ -108,8 +108,8 @@ ROW = [
     ("trim", "trim0_b", "trim_plate0", "n0"),
     ("trim", "trim1", "trim_plate1", "vcm"),
     ("trim", "trim1_b", "trim_plate1", "n0"),
-    ("trim", "trim2", "trim_plate2", "vcm"),
     ("trim", "trim2_b", "trim_plate2", "n0"),
+    ("trim", "trim2", "trim_plate2", "vcm"),
     ("shield", None, None, None),
     ("small", "unity", "a", "out"),
     ("small", "cs1_to_a", "cs1_right", "a"),
@@ -581,6 +581,12 @@ class Half:
         self.rect("tm1", x_n0 - 0.82, top + 0.1, x_n0 + 0.82, TRIM_EXIT - 0.5)
         self.stack(x_n0, TRIM_EXIT, "m3", "tm1")
         self.exit("n0", [(x_n0, TRIM_EXIT)])
+
+        # n0 on Metal5 between the rows and between trim1 and trim0 keeps each bit's plates from the others
+        y = (TRIM_ROW1 + TRIM_ROW2) / 2
+        self.rect("m5", -6.0, y - 0.3, 5.0, y + 0.3)
+        self.rect("m5", x_n0 - 0.3, y, x_n0 + 0.3, TRIM_ROW1 + 1.3)
+        self.stack(x_n0, y, "m5", "tm1")
 
         # bottom plates to their switches
         for net, x_tab, x, y in (("trim_plate1", -4.4 - TRIM1_WIDTH / 2 - 0.6, -6.93, TRIM_ROW1),
