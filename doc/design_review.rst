@@ -255,3 +255,103 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        sample; on three samples at tt it missed the sample's own bench by up to 0.052 LSB
        (``make split``). Each run takes the bench on its own corner and sample.
      - The CI time in the README: 29.7 and 28.2 minutes on 8 cores.
+
+Findings on the trimmed converter and the trim repair plan
+----------------------------------------------------------
+
+A review of the trimmed converter read the drawn core, the ladder bench at every trim code and
+the linearity runs' parameter files, and converted inputs that the project's benches do not
+hold; a second reading checked the plan's trim repair and its section on slew detection. Their
+findings keep the review's numbers. Findings 22 to 24 and 26 concern the slew detection and the
+20 kS/s mode, which are not built yet; the plan was fixed for them, and their rows come with
+that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - high
+     - On the drawn core trim bits 1 and 2 did not act as loads on n0: trim plate 1 took
+       1.10 fF from bit 1's plate, and the code that centred code 255 left the other phase-1
+       steps up to 0.33 LSB off.
+     - Transmission gates for the trim switches, vss columns between trim plate 1's column and
+       plate 1's and between trim plate 0's and node A's, the plates of different bits apart,
+       and new trim and termination sizes.
+     - The ladder bench's seven step errors of every trim code: each trim bit moves the step
+       from code 1 to 2 by +0.42 to +0.43 and the bit-0 steps by -0.69 to -0.73 times its move
+       of code 255 (``signoff run signoff/core.toml``, tt); the core row trimmed_step_error; the
+       dnl row.
+   * - 17
+     - medium
+     - The dnl figure came from a ramp of LSB/16 steps with noise in every decision.
+     - Static DNL from the lower edge of every code of the noise-free model, bisected to
+       LSB/128.
+     - ``tests/test_model.py`` (edges of the ideal model within 0.01 LSB, a moved threshold in
+       both directions, codes beyond the ramp counted as missing) and the dnl row.
+   * - 18
+     - medium
+     - At slow_cold's -40 C and 3.0 V bit 0 weighed up to 0.2 LSB more with bit 1 high than at
+       27 C.
+     - The nmos that shorts a clear trim plate to n0 opened as n0 rose at the upper codes; both
+       trim switches are now transmission gates.
+     - The core row trimmed_step_error at every corner; the two bit-0 steps now differ by
+       0.012 LSB at slow_cold.
+   * - 19
+     - medium
+     - The planted S2 fault was caught on the ladder bench's core row, not on a figure of the
+       model.
+     - The fault's command runs the linearity bench at tt on two samples, the fewest on which
+       ``signoff sim`` judges the dnl row, and codes beyond the ramp count as missing.
+     - The fault s2_unit_dropped of ``signoff run signoff/tracyc.toml``, which misses dnl at
+       57 LSB.
+   * - 20
+     - medium
+     - ss transistors with bcs passives at -40 C and 3.0 V ran only outside CI.
+     - A configuration of the project's own, ``signoff/ota_corners.toml``, with that corner.
+     - Its rows ota_phase_margin_slow_bcs (67.96 deg) and cmfb_phase_margin_slow_bcs
+       (94.70 deg), in CI.
+   * - 21
+     - low
+     - -1003.125 mV at slow_cold converted to 96 on transistors and 95 on the model.
+     - Traced once the ladder was repaired.
+     - ``signoff sim signoff/tracyc.toml convert --corner slow_cold --at vin_mv=-1003.125``:
+       95 on both, and the phase-1 read after bit 0's trial 0.15 mV apart (trace 0.085 LSB).
+       The old core was not converted again, so the repair is not shown to be the cause.
+   * - 22
+     - high
+     - Boosting the OTA's tail alone fights the first-stage CMFB.
+     - In the plan: the tail is boosted with the first-stage loads, and the second-stage sink
+       with its sources.
+     - Not built yet.
+   * - 23
+     - high
+     - At 2 MHz the phase-2 bit-1 and bit-0 trials settle to 8.7 and 6.9 mV at the strobe.
+     - Bit 2 of phases 2 and 3 strobed at once after the transfer, its cycles given to bits 1
+       and 0; the fast-mode rows in the plan.
+     - The strobe of bit 2 in cycles 55 and 86 is built and the logic bench checks the
+       schedule; the fast mode's rows are not built yet.
+   * - 24
+     - medium
+     - A row holding standard-mode power with SLEW_EN at 1 within 5 % fails by arithmetic.
+     - In the plan: no such row; the datasheet gives both.
+     - Not built yet.
+   * - 25
+     - high
+     - The trim repair's own budget did not close without centred steps, uniform trim steps of
+       0.2 to 0.25 LSB and the decision offset at 0.6 mV.
+     - The trim repair of finding 16; the steps are 0.21 to 0.35 LSB, because the corners sit
+       0.6 to 0.7 LSB either side of tt and the eight codes must span them, and taken to an
+       exact trim the phase-1 steps lie within 0.05 LSB.
+     - The core row trimmed_step_error, the offset rows, and the dnl row (0.513 LSB worst over
+       60 samples).
+   * - 26
+     - medium
+     - Twelve fast-mode conversions in CI would take it past 30 minutes.
+     - In the plan: one fast conversion per corner in CI.
+     - Not built yet.

@@ -60,15 +60,17 @@ RST_N may fall at any time. The controller returns at once to the first cycle of
 
 ### Trim
 
-TRIM switches three capacitors of about 1 : 2 : 4 onto n0 beside the termination, which widens code 255. The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the eight ladder levels, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. It weighs the levels, Cf and Cs1's step twice in one transient, with Cs7's right plates on VCM as in phase 1 and on node A as in phases 2 and 3, takes the phase-1 threshold and the input scale from the first and the rest from the second, and prints the seven phase-1 step errors of each trim code. On the extracted core without mismatch (`signoff run signoff/core.toml`) it gives:
+TRIM switches three capacitors of about 1 : 2 : 4 onto n0 beside the termination, which widens code 255. Each trim capacitor has two transmission gates: with its bit set, the plate goes to VCM and the capacitor loads n0; with its bit clear, the plate is shorted to n0, so that the capacitor holds no charge and n0 carries only the plate's own stray. Each capacitor is therefore sized to exceed its plate's stray by one, two or four steps. The plates, their switches and their wires touch n0, VCM and vss alone, so each trim bit acts as a load on n0: it moves the phase-1 step from code 1 to 2 by +0.42 to +0.43 and every bit-0 step by -0.69 to -0.73 times what it moves the step from code 3 to 4, in every pair of codes that differ in that bit (ladder bench, extracted core, tt), as an ideal C-2C ladder does (+0.43 and -0.71).
+
+The ladder bench (`signoff sim signoff/tracyc.toml ladder --corner tt`) resets the ladder at mid scale as the converter does and reads each charge on node A from the voltage on a 10 pF charge meter. It also weighs Cf, the Cs1 step and Cs1 + Cs7, and prints the eight ladder levels, the residue gain, the re-centering step and the width error of code 255 as the converter defines it: the distance from the phase-1 threshold of code 4 down to the point where phases 2 and 3 reach codes 0 and 7, input-referred through Cs1 over Cf. It weighs the levels, Cf and Cs1's step twice in one transient, with Cs7's right plates on VCM as in phase 1 and on node A as in phases 2 and 3, takes the phase-1 threshold and the input scale from the first and the rest from the second, and prints the seven phase-1 step errors of each trim code. With `trimmed=1` it steps the eight codes again at 27 C and 3.3 V and prints the worst phase-1 step error at the corner's own temperature and supply for the code that is best there, as a part is trimmed. On the extracted core without mismatch (`signoff run signoff/core.toml`) the width error of code 255 is:
 
 | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt (LSB) | -0.65 | -0.35 | -0.09 | +0.09 | +0.33 | +0.56 | +0.67 | +0.77 |
-| slow_cold (LSB) | -1.49 | -1.11 | -0.79 | -0.50 | -0.39 | -0.08 | +0.14 | +0.36 |
-| fast_hot (LSB) | -0.04 | +0.25 | +0.50 | +0.65 | +0.90 | +1.10 | +1.19 | +1.26 |
+| tt (LSB) | -1.13 | -0.81 | -0.53 | -0.27 | +0.05 | +0.35 | +0.61 | +0.85 |
+| slow_cold (LSB) | -1.79 | -1.41 | -1.10 | -0.78 | -0.52 | -0.16 | +0.13 | +0.43 |
+| fast_hot (LSB) | -0.37 | -0.11 | +0.14 | +0.34 | +0.71 | +0.95 | +1.17 | +1.36 |
 
-The termination spreads the three corners over the trim's range rather than centring tt on the mid code, because the wiring and shields on n0 do not scale with the MIM corners; fast_hot takes the lowest code, which leaves its mismatch samples no room below it.
+The steps are 0.24 to 0.32 LSB at tt. They are wider than the plan's 0.2 to 0.25 LSB, because the wiring and shields on n0 do not scale with the MIM corners, so the corners sit 0.6 to 0.7 LSB either side of tt and the eight codes must span them and the ladder's mismatch. fast_hot and slow_cold still leave 0.37 and 0.43 LSB beyond their nominal codes at the range's ends, three sigma of the mismatch of code 255 (0.12 LSB, ladder_mismatch_sigma).
 
 The trim procedure (`tools/trim.py`) takes two measured input levels for each trim code, the lower edge of code 255 and the upper edge of code 256, and picks the code that brings their distance closest to two LSB; on equal distances it takes the lower code. The decision offset moves only the edge between the two codes, so it drops out. The code is picked once for each process corner and mismatch sample at 27 C and 3.3 V, and kept for the runs at the corner's own temperature and supply, as a part trimmed once in production would be. In the project the two levels are read on the model: a ramp of one LSB steps across +/-400 mV finds each edge, and a ramp of LSB/32 steps across that interval reads it.
 
@@ -88,21 +90,21 @@ Three command benches run the model through `model/run_model.py`. convert trims 
 
 ### Core layout
 
-`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels. Node A leaves the array on Metal3 and Metal4 down one channel beside the centre column, between a Metal4 vss line and under Metal5 vss strips, and Metal5 vss strips stand between the S2 units and the Cs plates; the array bus carries the Cs left-plate and Cf far-plate tracks on Metal2 under a Metal3 vss plate. Cs's top plates, which float between a residue sample and the next transfer, are kept from the ladder: TopMetal1 vss strips stand in the channels where they face n1 and n0, their bus tracks run on Metal2 under a Metal3 vss plate, vss columns flank their switches, and bit 2's plate leaves the array under the dummies. The nets that move while node A holds a charge (the Cs left plates, the outputs and the switches' gate lines) then couple into each node A by 0.343 fF, into n1 by 0.045 fF and into n0 by 0.033 fF, within the plan's 0.35 fF (architecture plan, Layout), and the ladder's nodes couple into Cs1's top plate by 0.099 fF and into Cs7's by 0.058 fF in each half.
+`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it, the plates of different bits at least 1.7 um apart under n0's TopMetal1. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels. Node A leaves the array on Metal3 and Metal4 down one channel beside the centre column, between a Metal4 vss line and under Metal5 vss strips, and Metal5 vss strips stand between the S2 units and the Cs plates; the array bus carries the Cs left-plate and Cf far-plate tracks on Metal2 under a Metal3 vss plate. Cs's top plates, which float between a residue sample and the next transfer, are kept from the ladder: TopMetal1 vss strips stand in the channels where they face n1 and n0, their bus tracks run on Metal2 under a Metal3 vss plate, vss columns flank their switches, and bit 2's plate leaves the array under the dummies. The nets that move while node A holds a charge (the Cs left plates, the outputs and the switches' gate lines) then couple into each node A by 0.343 fF, into n1 by 0.045 fF and into n0 by 0.033 fF, within the plan's 0.35 fF (architecture plan, Layout), and the ladder's nodes couple into Cs1's top plate by 0.099 fF and into Cs7's by 0.058 fF in each half.
 
 ![core layout](doc/core_layout.png)
 
 | item | value |
 |---|---|
-| size | 263.0 um x 213.2 um, 0.056 mm2 |
+| size | 263.0 um x 215.2 um, 0.057 mm2 |
 | n1, each half | 18.6 fF, of which 9.0 fF to vss |
-| n0, each half | 40.0 fF, of which 21.6 fF to vss |
-| node A, each half | 52.4 fF |
-| outp, outn | 33.3 fF, 34.0 fF |
+| n0, each half | 41.1 fF, of which 21.5 fF to vss |
+| node A, each half | 52.9 fF |
+| outp, outn | 33.4 fF, 34.1 fF |
 
-The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1, and the shields to vss. The part to vss exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.52 um and bit 2 is 12.51 um, so that bit 1 weighs half of bit 2 after trim; the termination is 11.05 um, and the trim capacitors 1.41 um, two of 1.4 um and four of 1.29 um, all set from the extracted core. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.
+The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1, and the shields to vss. The part to vss exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.52 um and bit 2 is 12.51 um, so that bit 1 weighs half of bit 2 after trim; the termination is 10.62 um, and the trim capacitors 2.01 um, two of 1.89 um and two of 2.25 um, all set from the extracted core. The trim tracks lie on the array bus in the order of bits 2, 1 and 0, so that no trim column crosses another bit's track but trim 0's, and n0 runs on Metal5 between the capacitor rows and between trim 1 and trim 0; each trim plate then takes 0.05 to 0.22 fF from the others, plate 1 takes 0.01 fF from bit 1's plate, and no plate takes more than 0.01 fF from node A. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.
 
-`signoff run signoff/core.toml` checks the core alone: the kit's DRC deck, LVS, extraction, and two of the project's rows on the ladder bench (trim_reach: the best trim code leaves at most 0.2 LSB of width error at every corner; ladder_mismatch_sigma: the mid-code width error spreads by at most 0.3 LSB sigma over 20 samples at each corner). `make rules` measures LU.b and the wide-line spacing rules (M1.e to M5.e, M1.f to M5.f, TM2.bR) with the project's own `layout/rules.py` and fails on any violation.
+`signoff run signoff/core.toml` checks the core alone: the kit's DRC deck, LVS, extraction, and three of the project's rows on the ladder bench (trim_reach: the best trim code leaves at most 0.2 LSB of width error at every corner; ladder_mismatch_sigma: the mid-code width error spreads by at most 0.3 LSB sigma over 20 samples at each corner; trimmed_step_error: at the code that is best at 27 C and 3.3 V for the corner's process, no phase-1 step errs by more than 0.15 LSB at the corner's own temperature and supply). `make rules` measures LU.b and the wide-line spacing rules (M1.e to M5.e, M1.f to M5.f, TM2.bR) with the project's own `layout/rules.py` and fails on any violation.
 
 ## Results
 

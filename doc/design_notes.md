@@ -12,6 +12,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The rewritten controller left its switch lines unknown for the first half cycle of a simulation.** Its reset values came from a schedule instance, which Icarus had not yet evaluated when the reset branch ran at time zero. The reset state is now a constant.
 - **At fast_hot every conversion stopped with "timestep too small" 8.8 ns after the clock edge that follows the first strobe.** The output bridges of the co-simulation drove the kit buffers with 0.2 ns edges, and the gear integration failed there with a 10 ns and with a 50 ns step limit, with `maxord=2`, `rshunt`, a looser `abstol` and a larger `gmin`. With 1 ns bridge edges the conversion completes; the kit buffer sharpens the edge again before the level shifter.
 - **With one S2 unit left out of the core, the trim procedure stopped the linearity run instead of failing its row.** Its ramp covered only +/-20 mV around mid scale, and the faulty part moved code 255 out of it, so no edge was found. The procedure now finds each edge on a ramp of one LSB steps across +/-400 mV and reads it on a fine ramp of LSB/32 steps across that interval, which takes fewer conversions than the old ramp and picks the same codes.
+- **With one S2 unit left out of the core, the linearity run stopped instead of failing the dnl row.** The faulty ladder never reached codes 0 to 6 on the ramp, which runs 10 mV past full scale at each end, and the edge search took that for a broken run. Codes that the ramp never reaches are now missing codes, their edges at the ramp's end, so such a part reads a DNL of -1 LSB there or worse, and the planted S2 fault misses the dnl row at 57 LSB (tt, two samples).
 - **A crossings test began to fail once the model was built.** It expected the model_agreement row to be pending and read the project's own pending list, which no longer held it. The test now gives the crossings script a pending list of its own.
 - **The CI job took 36 to 47 minutes of wall time against the project's budget of 30.** About 250 CPU minutes went mostly to the 18 conversions on transistors, where ngspice spends four fifths of the time evaluating the PSP devices of some 480 transistors, and to the 63 linearity runs, a third of which was the model's ramp in Icarus. The project's own rows on whole conversions also started only after the specification's, so a two-conversion run of 11 minutes ended the job alone. The fixes kept: KLU in the converter, settling and ladder runs (a sixth less time; over the 18 conversions no code moved and no strobe voltage by more than 0.1 mV); the model's OTA offset from the open-loop bench, whose settling transient runs in unity feedback as the offset bench does (the two agree within 0.1 uV); one schedule decoder in the controller in place of three, the cycle under way keeping in four registers the step decoded for it a cycle earlier, which halves a model run in Icarus and takes the routed controller from 475 to 493 cells (an Icarus bench found the outputs of the old and the new controller equal after each of 2,000,000 clock edges with random decisions and 118 random resets); and the ladder bench in place of a linearity run for the planted S2 fault. Two changes were dropped. reltol 2e-4 took a sixth fewer iterations; with 2 fF on the comparator's latch nodes one conversion in 18 stopped with "timestep too small" where the latch flips, and with 5 fF all 18 converted but the conversion at the slow_cold_bcs crossing stopped in the same way. The trapezoidal method took a quarter fewer iterations again and stopped in the same way with either load. A file of the own conversion rows included ahead of the limits did not move their runs forward, because signoff still started the specification's rows first. With reltol 2e-4 and 5 fF the CI job took 29.3 minutes (204 CPU minutes); with the kept fixes alone it took 33.4 minutes (226 CPU minutes), still over the budget. The last fix is the converter's truncation tolerance. XSPICE tightens trtol to 1 where bridges are present, and the bench had set it back to the default of 7; at 50 a conversion takes half the time points, and over the 18 conversions of CI no code moved and no strobe voltage by more than 0.13 mV input-referred. At 100 the slow_cold conversion of -403.125 mV stopped with "timestep too small" 8.7 ns into its start-up, so the bench keeps 50, at which the 18 conversions of CI and the seven of `make crossings` all finish. A conversion then takes 2.5 to 3.0 CPU minutes, and two CI jobs on clean clones took 24.3 and 27.4 minutes of wall time; the two-conversion run, which started 16.8 minutes after the first conversion and took 5.8 minutes, still ends it.
 - **The model missed the drawn converter by up to 0.49 LSB along a conversion, though both gave the same code.** The trace figure compares the transistors' differential output with the noise-free model's at the convert bench's eleven reads. At tt and 3.125 mV it read 0.49 LSB, worst in phase 3, with the first residue 2.6 mV below the model's. Four causes were found and met in turn; each figure below is from `signoff sim signoff/tracyc.toml convert --corner tt` at that input or at -403.125 mV.
@@ -38,7 +39,15 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
   The cause lies in the trim. A termination trim changes the load on n0, and in a C-2C ladder the ratio of bit 1 to bit 0 is one plus that load over S1. One trim code moves code 255 by 0.35 LSB, bit 0 by 0.45 LSB and the step from code 1 to 2 by 0.54 LSB. The code that sets code 255 within half a step can therefore leave 0.28 LSB on codes 127 and 383. In a mismatch sample the comparator's and the OTA's offsets also enter the width of code 255, so the procedure picks the neighbouring code for some samples, which adds a whole 0.54 LSB step; tt sample 16 took code 4 where its ladder alone wanted code 3. A trim with steps of about 0.15 LSB, or a second trim on S1, would meet the row, but the specification sets a 3-bit trim of the termination alone, and eight steps of 0.15 LSB span 1.05 LSB against the 1.7 to 1.9 LSB over which the eight codes move the width of codes 255 and 256 at each corner, which the corners' spread and three sigma of mismatch need.
 
-  The 60 samples of the CI job's linearity runs show the limit. At the seven codes below the phase-1 thresholds (63 to 447) the DNL spreads with a sigma of 0.19 to 0.27 LSB about means within 0.07 LSB of zero. The trim leaves the width of code 255 anywhere within half of its 0.35 LSB step, which alone puts an even spread of 0.54 LSB, a sigma of 0.16 LSB, on codes 127 and 383, whose sigmas are the largest at 0.24 and 0.27 LSB. The decision offset, 0.77 mV sigma of the OTA and the comparator together, adds 0.12 LSB sigma at all seven codes, and the ladder's own mismatch the rest. The worst of seven such codes over 60 samples lands near 2.7 sigma, 0.65 to 0.75 LSB, against the row's 0.6 LSB, and tt sample 16 is that case. With the specified trim and the plan's unit size the row is out of reach; a smaller decision offset, as the set-aside OTA resize would give (0.30 mV), lowers the worst by only about 0.02 LSB.
+  The 60 samples of the CI job's linearity runs show the limit. At the seven codes below the phase-1 thresholds (63 to 447) the DNL spreads with a sigma of 0.19 to 0.27 LSB about means within 0.07 LSB of zero. The trim leaves the width of code 255 anywhere within half of its 0.35 LSB step, which alone puts an even spread of 0.54 LSB, a sigma of 0.16 LSB, on codes 127 and 383, whose sigmas are the largest at 0.24 and 0.27 LSB. The decision offset, 0.77 mV sigma of the OTA and the comparator together, adds 0.12 LSB sigma at all seven codes, and the ladder's own mismatch the rest. The worst of seven such codes over 60 samples lands near 2.7 sigma, 0.65 to 0.75 LSB, against the row's 0.6 LSB, and tt sample 16 is that case. That reading was wrong: the trim on the drawn core did not act as a load on n0, and the next entry repairs it, which meets the row.
+
+- **On the drawn core the trim did not act as a load on n0, and at slow_cold bit 0 weighed 0.19 LSB more with bit 1 high.** Trim bit 1 moved the step from code 1 to 2 against its ideal share, because trim plate 1's Metal4 column ran 0.82 um beside plate 1's column for 17.6 um and took 1.10 fF from it; with the bit clear that plate is n0, so bit 1 drove n0 directly. Trim plate 0 took 0.21 fF from node A's drop the same way. At ss, -40 C and 3.0 V the nmos that shorts a clear plate to n0 opened as n0 rose towards 2.3 V at the upper codes (its gate at VDD, its source lifted by the body effect), and the plate then took its stray off n0 only with bit 1 high: the bit-0 steps were +0.005 and +0.195 LSB at trim 4 with bit 1 low and high, against -0.055 and -0.048 LSB at 27 C (ladder bench, extracted core). Both switches of each trim plate are now 0.3u/0.3u transmission gates, and a Metal4 vss column stands between each trim plate's column and plate 1's and node A's. Every trim bit now moves the step from code 1 to 2 by +0.42 to +0.43 and the bit-0 steps by -0.69 to -0.73 times its move of code 255, in every pair of codes that differ in it, and at slow_cold the two bit-0 steps differ by 0.012 LSB at the code picked there (`signoff run signoff/core.toml`). The gates' junctions add about 1.9 fF to a clear plate's stray, so the trim capacitors grew to about 2 um.
+  1. The gates, the vss columns and capacitors sized for 0.225 LSB steps: the plates took 0.39 to 0.62 fF from one another, so a bit weighed less once another was set, and the steps ran from 0.13 to 0.28 LSB; the eight codes spanned 1.4 LSB against the 1.9 LSB that the corners need at 27 C (0.6 to 0.7 LSB either side of tt) with three sigma of mismatch. With larger capacitors (2.01, 2.11 and 2.13 um) the steps ran from 0.21 to 0.35 LSB, and the dnl row was met at 0.513 LSB.
+  2. Each trim plate leaving the array above its own switches, to shorten the bus tracks: the couplings moved between the plates but did not shrink, and the steps ran from 0.08 to 0.57 LSB. Reverted.
+  3. n0 guard tracks in place of vss between the trim tracks, so that the plates' bus coupling would join their weight instead of loading n0: 5.5 fF of stray moved from vss onto n0, but n0 took 2.3 fF more to vss and the corners stayed 0.6 to 0.7 LSB either side of tt. Reverted. Moving the channel shields beside S1 away from its plates removed 2.5 fF of n0's 21.7 fF to vss and was not kept either: the extraction's capacitances scaled by 1.1 move code 255 by 0.56 LSB, 0.26 LSB of it through n0's capacitance to vss, so the corner spread has no single large source.
+  4. Magic extractions of variants located the couplings between the plates in the switch row's columns, where a plate's column ran 3.2 to 4.4 um from the next bit's, in the columns that crossed other bits' bus tracks, and between the capacitor rows. The trim tracks now lie in the order of bits 2, 1 and 0, so that only trim 0's exit crosses another bit's track; trim 2's off switch comes before its on switch, so that its n0 column stands between trim 1's and trim 2's columns; and n0 runs on Metal5 between the rows and between trim 1 and trim 0. The plates now take 0.05 to 0.22 fF from one another, and with capacitors of 2.01, 1.89 and 2.25 um the steps are 0.24 to 0.32 LSB at tt. This is kept.
+
+  The kept trim spans 1.98 LSB at tt and leaves three sigma of the mismatch of code 255 beyond the nominal codes of slow_cold and fast_hot. At the code each corner picks at 27 C and 3.3 V, the worst phase-1 step errs by 0.044, 0.127 and 0.116 LSB at tt, slow_cold and fast_hot at the corner's own temperature and supply (trimmed_step_error), nearly all of it the trim's own residue on the step from code 3 to 4. Taken to an exact trim, the steps lie within 0.04 LSB, and the step from code 1 to 2 sits 0.03 to 0.04 LSB low at all three corners. No fixed capacitor was added for it: 0.26 fF across S2 would centre it, less than the smallest MIM, and 5 nm on bit 1's edge would overshoot by three times.
 
 ## Core layout
 
@@ -95,6 +104,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The model's trace read list did not compile.** Icarus does not take unpacked array parameters, so the eleven read cycles are variables set in an initial block.
 - **The transfer bench's reads carried only seven digits.** `meas` keeps seven and `echo` six, too few for a charge ratio read from a 1.6 V output. The deck interpolates each read from the waveform itself and writes it from its integer parts. `compose` read a list of values with a negative one as a subtraction, so the deck sets its inputs one at a time.
 - **The first `make edges` run stopped in its first round.** `signoff sim` exits with 1 when a row misses, as the trace row did at an input beside an edge, and the script took that for a failed run. It now judges each run by the conversion line of its own log, and a run without one fails.
+- **The ladder bench's worst trimmed step first read 0.027 LSB at tt where the steps showed 0.044 LSB.** The same trap of `compose` as in the transfer bench: the vector held four sums instead of seven steps. The bench now fills the vector by index.
 
 ## Controller flow
 
