@@ -6,13 +6,15 @@
 xtail tail strobe_b vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair
-* 148 um2 a device: 4.5 mV um gives 0.52 mV for the pair, and full inversion stays under 0.7 pF at ff
+* 148 um2 a device: 4.5 mV um gives 0.52 mV for the pair, and full inversion stays under 0.7 pF at ff;
+* the kit's 3 nm spread of each length, which no area shrinks, adds about 0.17 mV
 * gm/id 11 at l=4u (pmos_l4000): 0.08 uA/um, about 3 uA a side while integrating
 xina da inp tail vdd sg13_hv_pmos w=37u l=4u as=12.58p ad=12.58p ps=74.68u pd=74.68u
 xinb db inn tail vdd sg13_hv_pmos w=37u l=4u as=12.58p ad=12.58p ps=74.68u pd=74.68u
 
 * cross-coupled pmos
-* gm/id 7 at l=2u (pmos_l2000): 0.5 uA/um; 16 um2 keeps its share of the offset near 0.03 mV
+* gm/id 7 at l=2u (pmos_l2000): 0.5 uA/um; 16 um2 keeps its threshold's share of the offset near
+* 0.03 mV, and the kit's 3 nm length spread adds about 0.06 mV
 xlpa xa xb da vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xlpb xb xa db vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -57,12 +59,25 @@ xqb2n nqb q vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xop out qb vddd vddd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xon out qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads of the logic
+* estimated wire loads, about 0.1 fF per um of Metal1 and Metal2
+* tail: the strap along the sources of both 37 um pair devices, about 40 um
+* da, db: each pair drain to its cross-coupled pmos and reset switch, about 40 um
+* xa, xb: the cross-coupled gates, a reset switch and an inverter gate, about 25 um
+xwtail tail vss cparasitic c=4f
+xwda da vss cparasitic c=4f
+xwdb db vss cparasitic c=4f
+xwxa xa vss cparasitic c=2.5f
+xwxb xb vss cparasitic c=2.5f
+
+* sa, sb, q, qb: short runs between the inverters and the set-reset latch, about 20 um;
 * they also keep the latch edges from stalling the gear integrator
+* nq, nqb: the shared diffusion of a stacked pair and a short strap
 xwsa sa vss cparasitic c=2f
 xwsb sb vss cparasitic c=2f
 xwq q vss cparasitic c=2f
 xwqb qb vss cparasitic c=2f
+xwnq nq vss cparasitic c=0.5f
+xwnqb nqb vss cparasitic c=0.5f
 
 * power-up state of the set-reset latch
 * the latch also has a balanced solution drawing about 0.16 mA, which an operating point

@@ -77,6 +77,23 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The first offset was 0.81 mV over 8 seeds.** The NMOS latch (4u/2u) and the drain reset switches, still partly on while the tail opens, added 0.24 mV and 0.13 mV. The latch became 4u/4u and the reset switches 1u/2u.
 - **The output took 65 ns.** The inverters after the StrongARM had weak 0.5u/2u NMOS devices. They became 1u/0.45u and switch at 1.34 V, above the 0.9 V that both StrongARM outputs reach together, and the decision now takes 51 ns.
 - **Input capacitance at fast_hot was 700.02 fF with a 38u pair.** The pair was narrowed to 37u.
+- **The offset is 0.641 mV sigma against the plan's 0.5 mV (decision_offset_comparator, 30 samples, tt, schematic).** The architecture plan splits the decision offset's 0.6 mV sigma as 0.30 mV for the OTA and 0.50 mV for the comparator (Budgets, Blocks). The kit draws each device's threshold with 4.5 mV um (PMOS) or 7 mV um (NMOS) over the root of its area, its current factor with 0.4 % um or 0.5 % um, and a 3 nm spread of each length and width that no area shrinks. Nominal runs of the offset search with one device's threshold, current factor or length moved by three of its sigmas give the offset's sensitivity to each, and these, weighted by the draws that ngspice reports for each of the 30 seeds, give 0.641 mV against the 0.641 mV that the bench measures. Of it the pair's threshold carries 0.557 mV, the pair's length spread 0.186 mV and its current factor 0.056 mV, the NMOS latch 0.175 mV, the cross-coupled PMOS 0.071 mV and the drain reset switches 0.043 mV; the latch-output reset switches and the inverters stay under 0.03 mV. The pair's threshold alone is above 0.5 mV at 148 um2, so no change of the other devices reaches the row, and the plan's 0.7 pF of input capacitance holds the pair to about 155 um2, whose threshold term is 0.51 mV expected: the plan's two comparator budgets do not both hold with this topology in this kit.
+- **Every internal node now has an estimated wire load.** tail, da and db take 4 fF, xa and xb 2.5 fF, and nq and nqb 0.5 fF, beside the 2 fF on sa, sb, q and qb; every transistor already had its junction areas. On the schematic (`signoff sim` of comparator at each corner) the offset is 0.641, 0.599 and 0.703 mV sigma at tt, slow_cold and fast_hot (0.649, 0.604 and 0.712 mV before), the input capacitance at most 666.9, 638.1 and 696.9 fF, and the decision at most 53.6, 65.6 and 52.6 ns (51.8, 62.6 and 51.2 ns before). With them the conversions of the four inputs (`signoff sim` of convert) keep an error of 0 LSB at tt, slow_cold and fast_hot, a power of at most 45.46 uW at tt, and a trace of at most 0.0785, 0.0602 and 0.1051 LSB, the last as in the pending list before; none of the twelve stopped or needed a retry.
+- **Larger pairs were weighed with the same sensitivities, on the schematic.** Each candidate's figure below is the offset sigma that its sensitivities give on the 30 seeds at tt, and its decision is the bench's nominal run at slow_cold.
+
+| pair | other change | offset sigma (mV) | decision at slow_cold (ns) | input capacitance at slow_cold (fF) |
+|---|---|---|---|---|
+| 58u/4u | none | 0.514 | 67.9 | 1005 |
+| 58u/4u | NMOS latch 6u/6u | 0.503 | 92.5 | 1050 |
+| 58u/4u | tail 1u/12u, NMOS latch 6u/6u | 0.474 | 205.7 | 1248 |
+| 77u/3u | tail 1u/8u, NMOS latch 6u/6u | 0.481 | 143.1 | 1047 |
+| 116u/2u | none | 0.510 | not run | not run |
+| 116u/2u | tail 1u/8u | 0.490 | 107.3 | 1006 |
+| 64u/4u | none | 0.490 | 68.9 | 1106 |
+| 52u/5u | none | 0.498 | 74.0 | 1142 |
+| 90u/3u | none | 0.472 | 66.2 | 1169 |
+
+A weaker tail lowers the pair's overdrive and with it the share of the length spread, and a larger NMOS latch lowers its own share, but both slow the decision beyond the plan's 100 ns. The 90u/3u pair (270 um2), with 5 fF on tail, da and db, gave 0.471 mV sigma, 1225.6 fF and 53.9 ns at tt on the bench. The conversions at tt kept an error of 0 LSB on all four inputs and 45.75 uW, with no retry, but the trace rose to 0.143 LSB at 796.875 mV and 0.117 LSB at 3.125 mV against the row's 0.1 LSB (0.0785 LSB with the 37u pair): at 796.875 mV the second residue reads 7.2 mV above the model's, and at 3.125 mV the first residue already 0.6 mV. Its conversions at slow_cold and fast_hot were not run. The model takes the comparator's offset but not its input capacitance or its kick, which grow with the pair; whether that is the cause is not traced. The change was set aside, and the row stands in the pending list.
 
 ## Bias and level shifters
 
