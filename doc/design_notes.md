@@ -66,7 +66,21 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **Unity feedback had a second stable state with inputs and outputs at VDD.** The input pair cut off, the first stage fell to ground and the drivers turned off, and both `.op` and the transient locked into it. Two PMOS devices from the tail into the first-stage nodes, gated by the bias line, stay off in normal operation and carry the tail current once the tail rises to VDD.
 - **One switched-capacitor CMFB loop could not act on the first stage.** Through the inverting second stage the output common mode had the wrong sign there. The OTA has two loops: the output common mode sets the second-stage PMOS sources and the first-stage common mode sets the tail, with a shared second-stage sink that decouples them.
 - **The AC benches found no operating point for the CMFB.** Its control nodes touch only capacitors and switches. Fixed anchors pushed the operating point to a rail through the open-loop common-mode gain, and the default junction gmin of 1 pS swamped 1 TOhm anchors. The benches settle the CMFB in a transient, hold each control node through 100 GOhm at its settled value less the capacitor offset, correct that offset in up to four steps, and run with `gmin=1e-15`.
-- **The OTA's offset sigma is 0.421 mV against the plan's 0.35 mV (ota_offset, 30 samples, tt, schematic).** The input pair was sized on the kit's threshold term alone, which gives 0.35 mV for 330 um2. The kit also draws the current factor and a 3 nm spread of length and width that does not shrink with area, and the first-stage loads add about 0.18 mV. Three changes were tried on copies of the OTA at tt. Loads and load diode of 5u/80u gave 0.410 mV at 70.6 degrees of margin, and wider loads did not help, because their gm/ID rose as their threshold spread fell. A 250u pair with the longer loads gave 0.345 mV at 64.1 degrees, and a 330u pair 0.309 mV at 58.7 degrees. The larger pair also doubles the gate capacitance on node A, already 0.54 pF a device against the plan's 0.4 pF, so the compensation has to follow. A fourth change made the pair 165u/3.5u (578 um2), whose long channel also shrinks the share of the length spread, the loads and their diode 10u/80u at the same current density, and the Miller capacitors 23 um square (0.80 pF). On the schematic (`signoff sim` of ota_offset, ota_loop, ota_open_loop and settle) it gave 0.300 mV, a worst margin of 63.0 deg at ss, -40 C, 3.0 V with bcs passives, and 0.374 mV of settling at slow_cold, which the slew rate of the 1 uA tail into the Miller capacitors sets; 24 um capacitors gave 0.76 mV there. With it the conversion at sf_typical stopped with "timestep too small" 8.8 ns after the clock edge at 3 us. 2 fF wire loads on the level shifters' latch nodes let that conversion finish, but the conversion cut by RST_N then stopped 9 ns after a clock edge, and the settling run at fast_cold stopped at a CMFB clock edge until its supplies ramped up. These stalls come where the level shifters and switches move after a clock edge, they move with any change of the circuit or of the integrator's tolerances, and ngspice names no cause or a singular matrix at an internal node of a PSP or r3_cmc device; a smaller pivot tolerance cleared the singular matrix but not the stall. The change was set aside until the conversion benches survive such stalls, and the row stands in the pending list.
+- **The OTA's offset sigma is 0.421 mV against the plan's 0.35 mV and the 0.30 mV of decision_offset_ota (ota_offset, 30 samples, tt, schematic).** The input pair was sized on the kit's threshold term alone, which gives 0.35 mV for 330 um2. The kit also draws the current factor and a 3 nm spread of length and width that does not shrink with area, and the first-stage loads add about 0.18 mV. Three changes were tried on copies of the OTA at tt. Loads and load diode of 5u/80u gave 0.410 mV at 70.6 degrees of margin, and wider loads did not help, because their gm/ID rose as their threshold spread fell. A 250u pair with the longer loads gave 0.345 mV at 64.1 degrees, and a 330u pair 0.309 mV at 58.7 degrees. The larger pair also doubles the gate capacitance on node A, already 0.54 pF a device against the plan's 0.4 pF, so the compensation has to follow. A fourth change makes the pair 165u/3.5u (578 um2), whose long channel also shrinks the share of the length spread, the loads and their diode 10u/80u at the same current density, and the Miller capacitors 23 um square (0.80 pF). Conversions with it first stalled with "timestep too small" where the level shifters flip: the conversion at sf_typical 8.8 ns after the clock edge at 3 us, and with 2 fF on the shifters' latch nodes alone the conversion cut by RST_N 9 ns after a clock edge, while the settling run at fast_cold stopped at a CMFB clock edge (see Bias and level shifters). With the wire loads in place it was run again through every bench that holds the OTA, beside the present OTA and a variant with the 22 um Miller capacitors kept (`signoff sim signoff/tracyc.toml BENCH`, each row's corners, and `--corner X` for the conversions; schematic, core extracted in settle and convert). The present OTA's gain and its margin at the range ends are the CI job's, since those benches hold no level shifter:
+
+  | figure | bench | present OTA | resized | resized, 22 um Miller |
+  |---|---|---|---|---|
+  | offset sigma, 30 samples, tt | ota_offset | 0.421 mV | 0.2995 mV | not run |
+  | phase margin, worst of the three corners | ota_loop | 73.2 deg, slow_cold | 69.7 deg, slow_cold | 66.3 deg, slow_cold |
+  | phase margin at the range ends | ota_loop | 68.6 deg, fast_hot at -40 C, 3.6 V | 63.1 deg, fast_hot at -40 C, 3.6 V | 59.6 deg, fast_hot at -40 C, 3.6 V |
+  | CMFB phase margin, worst | ota_loop | 93.7 deg | 95.4 deg | 95.4 deg |
+  | DC gain, worst with the range ends | ota_open_loop | 105.1 dB | 109.7 dB, fast_hot at 105 C, 3.0 V | not run |
+  | residue settling, slow_cold | settle | 0.076 mV | 0.381 mV | 0.171 mV |
+  | trace, worst of four inputs at tt, slow_cold, fast_hot | convert | 0.078, 0.061, 0.104 LSB | 0.083, 0.113, 0.113 LSB | not run |
+  | code error at the three corners | convert | 0 LSB | 0 LSB | not run |
+  | power, tt | convert | 45.8 uW | 45.7 uW | not run |
+
+  Every conversion of both OTAs finished without a retry. The resize meets every OTA row, but the trace row misses at slow_cold, where it was met. There the phase-1 read after bit 1's 0.8 V step lies 0.69 mV below the model's at -403.125 mV and the bit-0 read after the next 0.4 V step 0.27 mV above it, so the output still lacks about 0.06 % of each step after 4 us, a slow part of the settling that the model's single time constant does not have. In the same corner the unity-feedback crossing falls from 4.07 to 3.44 MHz and the first-stage common-mode loop's from 382 to 214 kHz (ota_loop); which of them leaves the slow part is not traced. The 22 um Miller capacitors halve the settling error but take the margin at the range ends below 60 deg. The resize is not kept, and decision_offset_ota and ota_offset_sigma stand in the pending list.
 - **The phase margin was 59.97 deg with ss transistors, bcs passives, -40 C and 3.0 V (make crossings).** The input pair works in weak inversion, so its gm rises in the cold, and the bcs passives make the Miller capacitors and nulling resistors 10 % smaller, which took the crossing to 4.05 MHz while the zero moved up. The nulling resistors went from 130 um to 150 um of rppd (67 to 77 kOhm) and the Miller capacitors from 20.5 um to 22 um square (0.64 to 0.73 pF). The worst margin over the three corners, the seven crossings and four more cold corners with bcs passives is now 68.0 deg. The settling at slow_cold grew from 0.023 mV to 0.077 mV against the 1 mV row, and the slowest unity-feedback crossing is 2.36 MHz at ss, 105 C and 3.0 V, as it was below the plan's 2.5 MHz before.
 - **The CMFB settling test of ota_open_loop and ota_loop failed at some crossings (ff, 105 C, 3.0 V with bcs or wcs passives; ss, 105 C, 3.0 V).** A 400 us run showed the CMFB settled within 20 us, after which the averages over one clock period wandered in a 2.6 mV band with no trend. A millivolt on the sense capacitors is about 40 aC, far below ngspice's default charge tolerance of 10 fC, so the integration let their charge drift. Both benches set `chgtol=1e-18`, and the band shrank to 30 uV. The bench was at fault, not the CMFB, and the rows ota_dc_gain_range_ends and ota_phase_margin_range_ends keep the ends of the temperature and supply ranges at the slow and fast corners.
 
@@ -84,6 +98,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The divider of vcm came out at 494 kOhm.** The hand estimate of the rppd contact heads was off, and the segment length was set from simulation to 122.8 um for 500 kOhm.
 - **The bias started at tt and fast_hot even with its start-up branch removed.** Leakage alone starts it there, so only slow_cold shows the start-up branch at work, and the bench at slow_cold fails without it.
 - **A bias that never started gave bias_startup no figure at all.** The bench stopped with an error, which a planted fault counts as a crash rather than a miss. It now prints the whole run after the supply ramp as a lower bound (59 us for the fast ramp and 160 us for the slow one at slow_cold), which fails the row.
+- **Conversions stopped with "timestep too small" where the level shifters flip, and any change of a circuit or of the integrator's tolerances moved the stalls.** The shifters' latch nodes and the lines from the buffers through the shifters to their switches carried only junctions and gates, so the time step collapsed where they moved. Each such node now has an estimated wire load: 2 fF on each latch node of a shifter, 1 fF on each buffer output, 4 fF on each shifter output to the core, 6 fF on each strobe line and 10 fF on each CMFB clock line and on the decision line. The shifter's delay at tt rose from 2.43 to 2.71 ns and its charge over two edges from 0.601 to 0.636 pC (level_up, schematic). The twelve conversions of the four inputs at tt, slow_cold and fast_hot all finished at the bench's own truncation tolerance, with the codes, trace figures and power of the present OTA's column in the OTA section; before, four of the eight conversions at slow_cold and fast_hot of a CI job had stopped and finished at a tighter one. A conversion at tt of 3.125 mV takes 166 s of CPU time against 150 s without the loads (ngspice, one thread, the two runs side by side).
 
 ## Benches
 
