@@ -66,7 +66,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **Unity feedback had a second stable state with inputs and outputs at VDD.** The input pair cut off, the first stage fell to ground and the drivers turned off, and both `.op` and the transient locked into it. Two PMOS devices from the tail into the first-stage nodes, gated by the bias line, stay off in normal operation and carry the tail current once the tail rises to VDD.
 - **One switched-capacitor CMFB loop could not act on the first stage.** Through the inverting second stage the output common mode had the wrong sign there. The OTA has two loops: the output common mode sets the second-stage PMOS sources and the first-stage common mode sets the tail, with a shared second-stage sink that decouples them.
 - **The AC benches found no operating point for the CMFB.** Its control nodes touch only capacitors and switches. Fixed anchors pushed the operating point to a rail through the open-loop common-mode gain, and the default junction gmin of 1 pS swamped 1 TOhm anchors. The benches settle the CMFB in a transient, hold each control node through 100 GOhm at its settled value less the capacitor offset, correct that offset in up to four steps, and run with `gmin=1e-15`.
-- **The OTA's offset sigma is 0.421 mV against the plan's 0.35 mV and the 0.30 mV of decision_offset_ota (ota_offset, 30 samples, tt, schematic).** The input pair was sized on the kit's threshold term alone, which gives 0.35 mV for 330 um2. The kit also draws the current factor and a 3 nm spread of length and width that does not shrink with area, and the first-stage loads add about 0.18 mV. Three changes were tried on copies of the OTA at tt. Loads and load diode of 5u/80u gave 0.410 mV at 70.6 degrees of margin, and wider loads did not help, because their gm/ID rose as their threshold spread fell. A 250u pair with the longer loads gave 0.345 mV at 64.1 degrees, and a 330u pair 0.309 mV at 58.7 degrees. The larger pair also doubles the gate capacitance on node A, already 0.54 pF a device against the plan's 0.4 pF, so the compensation has to follow. A fourth change makes the pair 165u/3.5u (578 um2), whose long channel also shrinks the share of the length spread, the loads and their diode 10u/80u at the same current density, and the Miller capacitors 23 um square (0.80 pF). Conversions with it first stalled with "timestep too small" where the level shifters flip: the conversion at sf_typical 8.8 ns after the clock edge at 3 us, and with 2 fF on the shifters' latch nodes alone the conversion cut by RST_N 9 ns after a clock edge, while the settling run at fast_cold stopped at a CMFB clock edge (see Bias and level shifters). With the wire loads in place it was run again through every bench that holds the OTA, beside the present OTA and a variant with the 22 um Miller capacitors kept (`signoff sim signoff/tracyc.toml BENCH`, each row's corners, and `--corner X` for the conversions; schematic, core extracted in settle and convert). The present OTA's gain and its margin at the range ends are the CI job's, since those benches hold no level shifter:
+- **The OTA's offset sigma is 0.421 mV against the plan's 0.35 mV and the 0.30 mV of decision_offset_ota (ota_offset, 30 samples, tt, schematic).** The input pair was sized on the kit's threshold term alone, which gives 0.35 mV for 330 um2. The kit also draws the current factor and a 3 nm spread of length and width that does not shrink with area, and the first-stage loads add about 0.18 mV. Three changes were tried on copies of the OTA at tt. Loads and load diode of 5u/80u gave 0.410 mV at 70.6 degrees of margin, and wider loads did not help, because their gm/ID rose as their threshold spread fell. A 250u pair with the longer loads gave 0.345 mV at 64.1 degrees, and a 330u pair 0.309 mV at 58.7 degrees. The larger pair also doubles the gate capacitance on node A, already 0.54 pF a device against the plan's 0.4 pF, so the compensation has to follow. A fourth change makes the pair 165u/3.5u (578 um2), whose long channel also shrinks the share of the length spread, the loads and their diode 10u/80u at the same current density, and the Miller capacitors 23 um square (0.80 pF). Conversions with it first stalled with "timestep too small" where the level shifters flip: the conversion at sf_typical 8.8 ns after the clock edge at 3 us, and with 2 fF on the shifters' latch nodes alone the conversion cut by RST_N 9 ns after a clock edge, while the settling run at fast_cold stopped at a CMFB clock edge (see Bias and level shifters). With the wire loads tried there it was run again through every bench that holds the OTA, beside the present OTA with the same loads and a variant with the 22 um Miller capacitors kept (`signoff sim signoff/tracyc.toml BENCH`, each row's corners, and `--corner X` for the conversions; schematic, core extracted in settle and convert). The present OTA's gain and its margin at the range ends are the CI job's, since those benches hold no level shifter:
 
   | figure | bench | present OTA | resized | resized, 22 um Miller |
   |---|---|---|---|---|
@@ -98,7 +98,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 - **The divider of vcm came out at 494 kOhm.** The hand estimate of the rppd contact heads was off, and the segment length was set from simulation to 122.8 um for 500 kOhm.
 - **The bias started at tt and fast_hot even with its start-up branch removed.** Leakage alone starts it there, so only slow_cold shows the start-up branch at work, and the bench at slow_cold fails without it.
 - **A bias that never started gave bias_startup no figure at all.** The bench stopped with an error, which a planted fault counts as a crash rather than a miss. It now prints the whole run after the supply ramp as a lower bound (59 us for the fast ramp and 160 us for the slow one at slow_cold), which fails the row.
-- **Conversions stopped with "timestep too small" where the level shifters flip, and any change of a circuit or of the integrator's tolerances moved the stalls.** The shifters' latch nodes and the lines from the buffers through the shifters to their switches carried only junctions and gates, so the time step collapsed where they moved. Each such node now has an estimated wire load: 2 fF on each latch node of a shifter, 1 fF on each buffer output, 4 fF on each shifter output to the core, 6 fF on each strobe line and 10 fF on each CMFB clock line and on the decision line. The shifter's delay at tt rose from 2.43 to 2.71 ns and its charge over two edges from 0.601 to 0.636 pC (level_up, schematic). The twelve conversions of the four inputs at tt, slow_cold and fast_hot all finished at the bench's own truncation tolerance, with the codes, trace figures and power of the present OTA's column in the OTA section; before, four of the eight conversions at slow_cold and fast_hot of a CI job had stopped and finished at a tighter one. A conversion at tt of 3.125 mV takes 166 s of CPU time against 150 s without the loads (ngspice, one thread, the two runs side by side).
+- **Conversions stopped with "timestep too small" where the level shifters flip, and any change of a circuit or of the integrator's tolerances moved the stalls.** The shifters' latch nodes and the lines from the buffers through the shifters to their switches carry only junctions and gates. Estimated wire loads on each such node were tried: 2 fF on each latch node of a shifter, 1 fF on each buffer output, 4 fF on each shifter output to the core, 6 fF on each strobe line and 10 fF on each CMFB clock line and on the decision line. The shifter's delay at tt rose from 2.43 to 2.71 ns and its charge over two edges from 0.601 to 0.636 pC (level_up, schematic). The twelve conversions of the four inputs at tt, slow_cold and fast_hot all finished at the bench's own truncation tolerance, with the codes, trace figures and power of the present OTA's column in the OTA section, where four of the eight conversions at slow_cold and fast_hot of a CI job without the loads had finished only at a tighter one; the runs after a full-scale conversion and after a reset gave 0 LSB. A conversion at tt of 3.125 mV took 166 s of CPU time against 150 s without the loads (ngspice, one thread, the two runs side by side). The supply-sag conversion of 3.125 mV at tt, however, stopped with "timestep too small" at 36.028 us, 28 ns after the rising clock edge of bit 1's phase-1 strobe cycle, with the cause unrecorded and no node named; without the loads it converts at 0 LSB, and with them at a truncation tolerance of 35 it converts at 0 LSB in 192 s of CPU time. The deck's tolerance serves every conversion, so the loads are held back until a change of it has been run on all of them, and the shifters stand in the pending list.
 
 ## Benches
 
