@@ -73,7 +73,9 @@ xdut vdd 0 vddd vrefp vrefn vinp vinn
 
 * The CMFB sense nodes touch only capacitors and switches, so the run skips the operating point
 * and starts from zero charge with the supplies up (uic); all settles within the phase 1 sample.
-.options method=gear reltol=1e-4 klu
+* A truncation tolerance of 50 takes half the time of the default of 7 and moved the slow_cold
+* figure from 0.085 to 0.078 mV.
+.options method=gear reltol=1e-4 klu trtol=50
 
 .control
 save xdut.outp xdut.outn
