@@ -28,8 +28,7 @@ Findings on the plan
      - The drawn core, whose extraction every bench simulates, and the ladder bench in
        ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 18.6 fF on n1, 9.0 fF
        of it to vss, and S2 and the termination are sized from it. The dnl row on
-       the model (linearity) misses at 0.814 LSB in five of 60 samples and stands in the
-       pending list.
+       the model (linearity) is met at 0.420 LSB over 60 samples.
    * - 2
      - high
      - With 10 um units and 0.8 mV of decision offset, a fifth of the 20-sample seeds exceed
@@ -39,8 +38,10 @@ Findings on the plan
      - The comparator bench over 30 samples (comparator_offset_sigma), the OTA offset bench
        over 30 samples (ota_offset_sigma, pending at 0.421 mV), and the ladder bench on the
        extracted core for the trim's range and its spread under mismatch (trim_reach,
-       ladder_mismatch_sigma). The dnl row on the model (linearity) misses at 0.814 LSB in
-       five of 60 samples and stands in the pending list.
+       ladder_mismatch_sigma). The trim's steps are 0.24 to 0.32 LSB at tt, and the dnl row
+       on the model (linearity) is met at 0.420 LSB over 60 samples; the decision offset
+       stands at 0.421 mV (OTA) and 0.641 mV (comparator), and both parts' rows are in the
+       pending list.
    * - 3
      - high
      - Wired like the ladder, the half-scale step on Cs1 converts +3.125 mV to 312, and
@@ -183,8 +184,8 @@ Findings on the first cut
      - The OTA's offset over 30 samples, a row on the drawn core's best trim, and the dnl row
        on the model to decide whether the comparator must grow.
      - ota_offset_sigma (0.421 mV against 0.35 mV, pending), trim_reach and
-       ladder_mismatch_sigma, and the dnl row on the model, which misses at 0.814 LSB in five
-       of 60 samples.
+       ladder_mismatch_sigma, and the dnl row on the model, which is met at 0.420 LSB over 60
+       samples with the comparator as it is.
    * - 15
      - low
      - The ladder and level_up benches ran in no row.
@@ -301,7 +302,7 @@ that work.
      - The nmos that shorts a clear trim plate to n0 opened as n0 rose at the upper codes; both
        trim switches are now transmission gates.
      - The core row trimmed_step_error at every corner; the two bit-0 steps now differ by
-       0.012 LSB at slow_cold.
+       0.012 LSB at slow_cold at the code picked there.
    * - 19
      - medium
      - The planted S2 fault was caught on the ladder bench's core row, not on a figure of the
@@ -345,11 +346,13 @@ that work.
      - high
      - The trim repair's own budget did not close without centred steps, uniform trim steps of
        0.2 to 0.25 LSB and the decision offset at 0.6 mV.
-     - The trim repair of finding 16; the steps are 0.21 to 0.35 LSB, because the corners sit
-       0.6 to 0.7 LSB either side of tt and the eight codes must span them, and taken to an
-       exact trim the phase-1 steps lie within 0.05 LSB.
-     - The core row trimmed_step_error, the offset rows, and the dnl row (0.513 LSB worst over
-       60 samples).
+     - The trim repair of finding 16; the steps are 0.24 to 0.32 LSB at tt, because the corners
+       sit 0.6 to 0.7 LSB either side of tt and the eight codes must span them with three sigma
+       of mismatch, and taken to an exact trim the phase-1 steps lie within 0.04 LSB. The
+       decision offset's split, 0.30 mV for the OTA and 0.50 mV for the comparator, has a row
+       for each part.
+     - The core row trimmed_step_error; decision_offset_ota and decision_offset_comparator,
+       both unmet and in the pending list; the dnl row.
    * - 26
      - medium
      - Twelve fast-mode conversions in CI would take it past 30 minutes.

@@ -76,7 +76,7 @@ The specification holds power to 70 uW at the typical corner alone. The current 
 
 ## Trim
 
-TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, which widens code 255 in steps of 0.1 to 0.4 LSB. Trim each part once at 27 C and 3.3 V:
+TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, which widens code 255 in steps of 0.24 to 0.32 LSB at tt over a span of 2.0 LSB, and moves the other phase-1 steps as a load on that node alone. Trim each part once at 27 C and 3.3 V:
 
 1. For each TRIM code from 0 to 7, ramp the input slowly across mid scale and record the input where the code first reaches 255 and the input where it first reaches 257.
 2. Keep the code whose distance between the two inputs is closest to two LSB (12.5 mV); on equal distances keep the lower code.
@@ -84,7 +84,7 @@ TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, 
 
 The comparator's offset moves only the edge between codes 255 and 256, so it drops out of the distance. The code holds over the temperature and supply ranges.
 
-In the CI runs the procedure picked code 2 at tt, 4 at slow_cold and 0 at fast_hot without mismatch. Over the mismatch samples it picked codes 0 to 4 at tt, 2 to 6 at slow_cold, and 0 for 18 of the 20 samples at fast_hot, where the range ends.
+In the CI runs the procedure picked code 4 at tt, 5 at slow_cold and 1 at fast_hot without mismatch. Over the 20 mismatch samples of each corner it picked codes 3 to 5 at tt, 5 to 7 at slow_cold and 0 to 3 at fast_hot; two samples took the highest code and one the lowest.
 
 ## Noise
 
@@ -119,7 +119,6 @@ The drawn capacitor core measures 263.0 um by 213.2 um (`make gds`). The control
 
 ## Known limits
 
-- **DNL.** The worst of the 60 mismatch samples reads 0.814 LSB against 0.6 LSB (fast_hot sample 16), and 55 samples meet the row (model). At fast_hot the trim picks its lowest code for 18 of the 20 samples, so a sample that needs less finds none, and a termination trim also moves the other phase-1 steps by up to 0.7 times what it moves code 255.
 - **Model along a conversion.** At fast_hot the model follows the transistors within 0.105 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.078 and 0.060 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lie within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB (`make edges`, the edges document).
-- **OTA offset.** The OTA's offset sigma is 0.421 mV against the 0.35 mV that the architecture budgets. A longer input pair with larger loads and Miller capacitors gives 0.300 mV on the schematic (`signoff sim signoff/tracyc.toml ota_offset --corner tt` on that netlist, outside CI; design notes, OTA), but it waits until the conversion benches run with it without stalling.
-- **Corners.** The rows are judged at the three corners above. The crossings of the specification's ranges are run outside CI, and one of them, ss transistors with bcs passives at -40 C and 3.0 V, has no corner of its own in CI.
+- **Decision offset.** The OTA's and the comparator's offsets are 0.421 mV and 0.641 mV sigma (30 samples at tt, schematic), 0.77 mV together against the architecture's 0.6 mV, split as 0.30 mV and 0.50 mV; the OTA's also misses the specification's 0.35 mV. A longer OTA pair gives 0.300 mV and a larger comparator pair 0.471 mV, but with either the model no longer follows the converter within 0.1 LSB along a conversion (design notes, OTA and Comparator). The DNL figures above include the present offsets.
+- **Corners.** The rows are judged at the three corners above, and the OTA's loop margins also at ss with bcs passives at -40 C and 3.0 V (67.96 deg and 94.70 deg, `signoff run signoff/ota_corners.toml`). The other crossings of the specification's ranges are run outside CI.
