@@ -101,10 +101,11 @@ Failures met while building tracyc, each with its cause and the fix that was kep
   | phase margin at the range ends | ota_loop | 60.3 deg, fast_hot at -40 C, 3.6 V |
   | CMFB phase margin, worst of slow_cold and fast_hot | ota_loop | 94.5 deg |
   | first-stage common-mode crossing, slow_cold | ota_loop | 452 kHz |
+  | DC gain, fast_hot and its range ends | ota_open_loop | 105.9 dB, fast_hot at 105 C, 3.0 V |
   | trace at -1196.875, -403.125, 3.125, 796.875 mV, slow_cold | convert | 0.036, 0.075, 0.107, 0.089 LSB |
   | code error and power of those four, slow_cold | convert | 0 LSB, 25.2 to 25.3 uW |
 
-  The four conversions finished without a retry. The trace row misses at 3.125 mV, where the phase-1 read after bit 1's 0.8 V step lies 0.67 mV short of the model's, so the change is not kept. Its conversions at tt and fast_hot, the settling bench and the ss configuration with bcs passives were not run. Two compensation changes on top of it were run through ota_loop alone: nulling resistors of 180 um took the margin at the range ends to 56.9 deg, because the lower zero raised the crossing from 5.2 to 6.0 MHz, and a second stage of 12.5 uA in place of 10 uA (drivers 18u, sink 25u, sources 19u) gave only 61.0 deg.
+  The four conversions finished without a retry. The trace row misses at 3.125 mV, where the phase-1 read after bit 1's 0.8 V step lies 0.67 mV short of the model's, so the change is not kept. Its conversions at tt and fast_hot, its gain at slow_cold, the settling bench and the ss configuration with bcs passives were not run. Two compensation changes on top of it were run through ota_loop alone: nulling resistors of 180 um took the margin at the range ends to 56.9 deg, because the lower zero raised the crossing from 5.2 to 6.0 MHz, and a second stage of 12.5 uA in place of 10 uA (drivers 18u, sink 25u, sources 19u) gave only 61.0 deg.
 
   The shortfall is static, not a slow part of the settling. A step bench of the OTA alone in the phase-1 arrangement at slow_cold (0.4 pF from each output to the opposite input, 1.0 pF from a stepped source, 1 pF of load, ideal capacitors, CMFB clocked) steps the differential output by 0.8 V. With either pair the output lies within 2.5 uV of its value at 38 us from 4 us after the step on, and a 0.16 V common-mode step of the source leaves the differential output within 2 uV, so neither common-mode loop leaves a slow part. The step itself falls short of the capacitor ratio by 0.50 mV with the present pair and 0.91 mV with the 280u pair, of which the finite gain, 24 and 29 uV between the inputs, explains about 0.1 mV. To hold the outputs 0.8 V apart, the first-stage nodes move 9.2 to 9.5 mV apart, and the pair's gate-drain capacitance carries a charge in proportion onto node A, which grows with the pair's gate area, as the 165u/3.5u pair's conversions also showed. The model's phase-1 levels come from the ladder bench's charge meter and its finite-gain term from the small-signal gain, so it holds neither. Tying the pair's bulk to VDD left the shortfall at 0.94 mV; second-stage sources of 33u/1u in place of 15u/0.45u raise the second stage's gain, cut the first-stage swing to 6.85 mV and the shortfall to 0.61 mV. A second stage with more gain is the next change to try with the larger pair.
 - **The phase margin was 59.97 deg with ss transistors, bcs passives, -40 C and 3.0 V (make crossings).** The input pair works in weak inversion, so its gm rises in the cold, and the bcs passives make the Miller capacitors and nulling resistors 10 % smaller, which took the crossing to 4.05 MHz while the zero moved up. The nulling resistors went from 130 um to 150 um of rppd (67 to 77 kOhm) and the Miller capacitors from 20.5 um to 22 um square (0.64 to 0.73 pF). The worst margin over the three corners, the seven crossings and four more cold corners with bcs passives is now 68.0 deg. The settling at slow_cold grew from 0.023 mV to 0.077 mV against the 1 mV row, and the slowest unity-feedback crossing is 2.36 MHz at ss, 105 C and 3.0 V, as it was below the plan's 2.5 MHz before.
