@@ -88,6 +88,16 @@ let t_stop = 103u + shift_us*1u
 * ramp up over 20 ns.
 tran 1n $&t_stop 0 50n uic
 
+* a run that stopped short
+* The deck cannot run the transient again at a tighter truncation tolerance: the controller's Icarus
+* library runs once in a process, and a second tran, after reset too, goes on with the controller's
+* ports dead and no error. The command bench convert makes each retry a run of its own.
+let t_end = time[length(time)-1]
+if t_end < t_stop - 1n
+  set usable = 0
+  echo "error: the transient stopped at $&t_end s of $&t_stop s"
+end
+
 * DOUT of the judged conversion updates when its cycle 98 begins
 let t_start = shift_us*1u
 let t_code = 101u + t_start

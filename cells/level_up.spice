@@ -22,4 +22,10 @@ xp3 out a vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn4 out_b b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp4 out_b b vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* estimated wire loads of the latch nodes
+* each runs about 15 um of Metal1 and gate poly inside the cell; without a load the time step
+* collapses where the latch flips
+xwire_a a vss cparasitic c=2f
+xwire_b b vss cparasitic c=2f
+
 .ends level_up

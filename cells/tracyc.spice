@@ -55,6 +55,37 @@ xbuf_trim2 trim2_buffered trim2 vddd vss sg13g2_buf_1
 xbuf_trim1 trim1_buffered trim1 vddd vss sg13g2_buf_1
 xbuf_trim0 trim0_buffered trim0 vddd vss sg13g2_buf_1
 
+* estimated wire loads of the buffer outputs
+* each buffer stands beside its shifter, about 10 um of Metal1; the bridge outputs before the buffers
+* are ideal sources, on which a load would act on nothing
+xwire_unity unity vss cparasitic c=1f
+xwire_cf_to_out cf_to_out vss cparasitic c=1f
+xwire_cf_to_vcm cf_to_vcm vss cparasitic c=1f
+xwire_cs1_to_a cs1_to_a vss cparasitic c=1f
+xwire_cs1_to_vcm cs1_to_vcm vss cparasitic c=1f
+xwire_cs7_to_a cs7_to_a vss cparasitic c=1f
+xwire_cs7_to_vcm cs7_to_vcm vss cparasitic c=1f
+xwire_cs1_to_in cs1_to_in vss cparasitic c=1f
+xwire_cs1_left_vcm cs1_left_vcm vss cparasitic c=1f
+xwire_cs1_to_ref cs1_to_ref vss cparasitic c=1f
+xwire_cs_to_residue cs_to_residue vss cparasitic c=1f
+xwire_cs7_left_vcm cs7_left_vcm vss cparasitic c=1f
+xwire_ladder_reset ladder_reset vss cparasitic c=1f
+xwire_bit_high2 bit_high2 vss cparasitic c=1f
+xwire_bit_high1 bit_high1 vss cparasitic c=1f
+xwire_bit_high0 bit_high0 vss cparasitic c=1f
+xwire_bit_low2 bit_low2 vss cparasitic c=1f
+xwire_bit_low1 bit_low1 vss cparasitic c=1f
+xwire_bit_low0 bit_low0 vss cparasitic c=1f
+xwire_strobe strobe vss cparasitic c=1f
+xwire_cmfb_1 cmfb_1 vss cparasitic c=1f
+xwire_cmfb_2 cmfb_2 vss cparasitic c=1f
+xwire_trim2_buffered trim2_buffered vss cparasitic c=1f
+xwire_trim1_buffered trim1_buffered vss cparasitic c=1f
+xwire_trim0_buffered trim0_buffered vss cparasitic c=1f
+* the decision runs about 100 um from the comparator to the controller
+xwire_decision decision vss cparasitic c=10f
+
 xanalog vdd vss vddd vrefp vrefn vinp vinn
 + unity cf_to_out cf_to_vcm cs1_to_a cs1_to_vcm cs7_to_a cs7_to_vcm
 + cs1_to_in cs1_left_vcm cs1_to_ref cs_to_residue cs7_left_vcm ladder_reset

@@ -124,7 +124,18 @@ A weaker tail lowers the pair's overdrive and with it the share of the length sp
 - **The divider of vcm came out at 494 kOhm.** The hand estimate of the rppd contact heads was off, and the segment length was set from simulation to 122.8 um for 500 kOhm.
 - **The bias started at tt and fast_hot even with its start-up branch removed.** Leakage alone starts it there, so only slow_cold shows the start-up branch at work, and the bench at slow_cold fails without it.
 - **A bias that never started gave bias_startup no figure at all.** The bench stopped with an error, which a planted fault counts as a crash rather than a miss. It now prints the whole run after the supply ramp as a lower bound (59 us for the fast ramp and 160 us for the slow one at slow_cold), which fails the row.
-- **Conversions stopped with "timestep too small" where the level shifters flip, and any change of a circuit or of the integrator's tolerances moved the stalls.** The shifters' latch nodes and the lines from the buffers through the shifters to their switches carry only junctions and gates. Estimated wire loads on each such node were tried: 2 fF on each latch node of a shifter, 1 fF on each buffer output, 4 fF on each shifter output to the core, 6 fF on each strobe line and 10 fF on each CMFB clock line and on the decision line. The shifter's delay at tt rose from 2.43 to 2.71 ns and its charge over two edges from 0.601 to 0.636 pC (level_up, schematic). The twelve conversions of the four inputs at tt, slow_cold and fast_hot all finished at the bench's own truncation tolerance, with the codes, trace figures and power of the present OTA's column in the OTA section, where four of the eight conversions at slow_cold and fast_hot of a CI job without the loads had finished only at a tighter one; the runs after a full-scale conversion and after a reset gave 0 LSB. A conversion at tt of 3.125 mV took 166 s of CPU time against 150 s without the loads (ngspice, one thread, the two runs side by side). The supply-sag conversion of 3.125 mV at tt, however, stopped with "timestep too small" at 36.028 us, 28 ns after the rising clock edge of bit 1's phase-1 strobe cycle, with the cause unrecorded and no node named; without the loads it converts at 0 LSB, and with them at a truncation tolerance of 35 it converts at 0 LSB in 192 s of CPU time. The deck's tolerance serves every conversion, so the loads are held back until a change of it has been run on all of them, and the shifters stand in the pending list.
+- **The level shifters and their control lines carried no wire load, and conversions stopped with "timestep too small" where the shifters flip.** The shifters' latch nodes and the lines from the buffers through the shifters to their switches carried only junctions and gates. Each now carries its estimated wire load: 2 fF on each latch node of a shifter, 1 fF on each buffer output, 4 fF on each shifter output to the core, 6 fF on each strobe line, and 10 fF on each CMFB clock line and on the decision line. The shifter's delay at tt is 2.71 ns and its charge over two edges 0.636 pC (level_up, schematic), against 2.43 ns and 0.601 pC without the loads. When the loads were first tried, before the comparator's nodes had theirs, the supply-sag conversion of 3.125 mV at tt stopped at 36.028 us, 28 ns after the rising clock edge of bit 1's phase-1 strobe cycle, and converted only at a truncation tolerance of 35. On the present circuit every conversion with the loads finished at the deck's own tolerance of 50, without a retry (`signoff sim signoff/tracyc.toml BENCH --corner X`, each row's `at` values; schematic, core extracted):
+
+  | bench | corner | inputs | code error | trace | power |
+  |---|---|---|---|---|---|
+  | convert_sag | tt | the four of its row | 0 LSB | not read | 44.05 to 44.12 uW |
+  | convert_pair | tt | 796.875 mV after -1600 mV | 0 LSB | not read | 45.45 uW |
+  | convert_cut | tt | 796.875 mV after a reset at 60.2 us | 0 LSB | not read | 45.45 uW |
+  | convert | tt | the four of the trace row | 0 LSB | 0.041 to 0.079 LSB | 45.71 to 45.77 uW |
+
+  The supply-sag conversion of 3.125 mV at tt took 192 s of CPU time and 12,031 time points with the loads, against 168 s and 10,494 without (signoff sim, one thread, the two runs side by side). The CI job has not been timed with the loads, and the command conversions at slow_cold and fast_hot have not been run with them, so the shifters stand in the pending list.
+
+  The convert deck cannot make its own retry at a tighter tolerance. The controller's Icarus library runs once in an ngspice process: a second `tran` in the same session, after `reset` as well, prints "This VVP simulation has already run and can not be reused" and runs on with the controller's ports unconnected and no error. signoff also voids any run whose log holds "Timestep too small". The deck therefore reads the time of its last point and prints an error with it when the transient stopped short, and the command bench convert keeps its retries at 35, 20 and 10, each a run of its own.
 
 ## Benches
 
