@@ -150,8 +150,10 @@ A weaker tail lowers the pair's overdrive and with it the share of the length sp
   | convert_pair | tt | 796.875 mV after -1600 mV | 0 LSB | not read | 45.45 uW |
   | convert_cut | tt | 796.875 mV after a reset at 60.2 us | 0 LSB | not read | 45.45 uW |
   | convert | tt | the four of the trace row | 0 LSB | 0.041 to 0.079 LSB | 45.71 to 45.77 uW |
+  | convert | slow_cold | the four of the trace row | 0 LSB | 0.035 to 0.069 LSB | 25.05 to 25.10 uW |
+  | convert | fast_hot | the four of the trace row | 0 LSB | 0.034 to 0.104 LSB | 79.17 to 79.25 uW |
 
-  The supply-sag conversion of 3.125 mV at tt took 192 s of CPU time and 12,031 time points with the loads, against 168 s and 10,494 without (signoff sim, one thread, the two runs side by side). The CI job has not been timed with the loads, and the command conversions at slow_cold and fast_hot have not been run with them, so the shifters stand in the pending list.
+  The supply-sag conversion of 3.125 mV at tt took 192 s of CPU time and 12,031 time points with the loads, against 168 s and 10,494 without (signoff sim, one thread, the two runs side by side). Without the loads four of the eight conversions at slow_cold and fast_hot of a CI job had needed one or two retries at a tighter tolerance, each a whole conversion more.
 
   The convert deck cannot make its own retry at a tighter tolerance. The controller's Icarus library runs once in an ngspice process: a second `tran` in the same session, after `reset` as well, prints "This VVP simulation has already run and can not be reused" and runs on with the controller's ports unconnected and no error. signoff also voids any run whose log holds "Timestep too small". The deck therefore reads the time of its last point and prints an error with it when the transient stopped short, and the command bench convert keeps its retries at 35, 20 and 10, each a run of its own.
 
