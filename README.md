@@ -148,7 +148,7 @@ A conversion run skips the operating point, because the controller drives its re
 
 ## Sign-off
 
-`signoff` is a tool the project needs; it comes with the machine and is not part of this repository. `signoff run signoff/tracyc.toml` judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `signoff/tracyc.limits.toml` is an unchanged copy of the specification's limits, and `signoff/tracyc.toml` adds the blocks, the benches, the planted faults and the project's own rows.
+`signoff` is a tool the project needs; it comes with the machine and is not part of this repository. `signoff run signoff/tracyc.toml` judges every row of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason. `signoff/tracyc.limits.toml` is an unchanged copy of the specification's limits, and `signoff/tracyc.toml` adds the blocks, the benches, the planted faults and the project's own rows. Two small configurations of the project's own run beside it: `signoff/core.toml` checks the drawn core alone (see Core layout), and `signoff/ota_corners.toml` holds the OTA's loop margins at ss with bcs passives at -40 C and 3.0 V, a pairing that the specification's corners leave out; `make test` runs all three.
 
 ## Use
 
@@ -158,7 +158,7 @@ Convert the default input (+3.125 mV) at tt after trim and print the code:
 
     make convert
 
-Run the tests, which install the Python packages of `requirements.txt`, build everything from source, run the Python tests and `signoff run`, and print the open items:
+Run the tests, which install the Python packages of `requirements.txt`, build everything from source, run the Python tests and the three `signoff run` configurations, and print the open items:
 
     make test
 
