@@ -216,7 +216,7 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        transistors with no mismatch.
      - The core routes node A away from every net that moves during a hold, under vss shields
        (0.343 fF in all), and the schedule keeps Cs on node A for a cycle after each search.
-     - The trace row on the convert bench (trace), 0.078, 0.060 and 0.105 LSB at tt, slow_cold
+     - The trace row on the convert bench (trace), 0.079, 0.069 and 0.104 LSB at tt, slow_cold
        and fast_hot, pending; the logic bench's checks of the schedule (logic_failures);
        ``make edges``, where 15 of 18 transistor edges lie within 0.1 LSB of the model's and
        all within 0.2 LSB.
@@ -255,7 +255,7 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        between runs, which the sign-off does not allow, so it costs as much as a run on the
        sample; on three samples at tt it missed the sample's own bench by up to 0.052 LSB
        (``make split``). Each run takes the bench on its own corner and sample.
-     - The CI time in the README: 29.7 and 28.2 minutes on 8 cores.
+     - The CI time in the README.
 
 Findings on the trimmed converter and the trim repair plan
 ----------------------------------------------------------

@@ -115,34 +115,36 @@ Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`m
 | dc_error_typical | at most 1 LSB | 0 LSB on all four inputs | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | dc_error | at most 2 LSB | 0 LSB on all four inputs | every corner | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | model_agreement | at most 1 LSB | 0 LSB on all four inputs | every corner | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
-| power | at most 70 uW | 45.4 uW | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| power | at most 70 uW | 45.8 uW | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | ota_dc_gain | at least 75 dB | 105.1 dB | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
 | ota_phase_margin | at least 60 deg | 73.2 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
 | cmfb_phase_margin | at least 60 deg | 93.7 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| residue_settling | at most 1 mV | 0.084 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
-| comparator_offset_sigma | at most 2 mV | 0.649 mV, sigma of 30 samples | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
+| residue_settling | at most 1 mV | 0.077 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| comparator_offset_sigma | at most 2 mV | 0.641 mV, sigma of 30 samples | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
 | bias_startup | at most 20 us | 2.46 us | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| dnl | at most 0.6 LSB | 0.814 LSB, 55 of 60 samples met; unmet, in the pending list | fast_hot sample 16 | model | CI, `signoff run signoff/tracyc.toml` |
-| inl (stretch) | at most 0.5 LSB | 0.313 LSB | slow_cold | model | CI, `signoff run signoff/tracyc.toml` |
-| sndr (stretch) | at least 53 dB | 55.02 dB | fast_hot | model, noise estimated from `.noise` | CI, `signoff run signoff/tracyc.toml` |
+| dnl | at most 0.6 LSB | 0.423 LSB, all 60 samples met | tt sample 16 | model | CI, `signoff run signoff/tracyc.toml` |
+| inl (stretch) | at most 0.5 LSB | 0.146 LSB | slow_cold | model | CI, `signoff run signoff/tracyc.toml` |
+| sndr (stretch) | at least 53 dB | 55.62 dB | slow_cold | model, noise estimated from `.noise` | CI, `signoff run signoff/tracyc.toml` |
 | logic_failures | 0 | 0 |  | controller and model in Icarus | CI, `signoff run signoff/tracyc.toml` |
 | logic_reset_unknowns | 0 | 0 |  | controller in Icarus | CI, `signoff run signoff/tracyc.toml` |
 | flow_setup_slack | at least 0 ns | 9.388 ns | slow Liberty corner | routed controller | CI, `signoff run signoff/tracyc.toml` |
 | flow_hold_slack | at least 0 ns | 0.102 ns | fast Liberty corner | routed controller | CI, `signoff run signoff/tracyc.toml` |
 | flow_violations | 0 | 0 |  | routed controller | CI, `signoff run signoff/tracyc.toml` |
-| trace (own row) | at most 0.1 LSB | 0.105 LSB at 796.875 mV; unmet, in the pending list | fast_hot | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
+| trace (own row) | at most 0.1 LSB | 0.104 LSB at 3.125 mV; unmet, in the pending list | fast_hot | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
 | dc_error_supply_sag (own row) | at most 2 LSB | 0 LSB on all four inputs | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | ota_offset_sigma (own row) | at most 0.35 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
+| decision_offset_ota (own row) | at most 0.30 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
+| decision_offset_comparator (own row) | at most 0.50 mV | 0.641 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
 | dc_error_after_full_scale (own row) | at most 1 LSB | 0 LSB | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | dc_error_after_reset (own row) | at most 1 LSB | 0 LSB | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | ota_dc_gain_range_ends (own row) | at least 75 dB | 105.1 dB at 105 C, 3.0 V | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
 | ota_phase_margin_range_ends (own row) | at least 60 deg | 68.6 deg at -40 C, 3.6 V | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
 
-The trace row reads at most 0.078 LSB at tt (796.875 mV), 0.060 LSB at slow_cold (3.125 mV) and 0.105 LSB at fast_hot (796.875 mV); the design notes (Converter and controller) give its six attempts and what remains. Without mismatch, the linearity bench of the same run gives a DNL of 0.125, 0.376 and 0.469 LSB at tt, slow_cold and fast_hot, at trim codes 2, 4 and 0 (model); the design notes (Capacitor core) give the analysis of the dnl row. In the flow bench of the same run, the routed controller has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um.
+The trace row reads at most 0.079 LSB at tt (796.875 mV), 0.069 LSB at slow_cold (796.875 mV) and 0.104 LSB at fast_hot (3.125 mV); the design notes (Converter and controller) give its attempts and what remains. Without mismatch, the linearity bench of the same run gives a DNL of 0.070, 0.179 and 0.156 LSB at tt, slow_cold and fast_hot, at trim codes 4, 5 and 1 (model); over the 20 samples of each corner the worst is 0.423, 0.360 and 0.420 LSB. The two decision-offset rows split the architecture's 0.6 mV sigma of the OTA and the comparator together as 0.30 mV and 0.50 mV; the design notes (OTA, Comparator) give the resizes tried and why each was held back. In the core's configuration of the same job, trimmed_step_error reads 0.127 LSB (slow_cold), trim_reach 0.126 LSB and ladder_mismatch_sigma 0.121 LSB, and in the OTA's corner configuration the loop margins at ss with bcs passives, -40 C and 3.0 V are 67.96 deg and 94.70 deg. In the flow bench of the same run, the routed controller has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um.
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it; it was not rerun on the present core and schedule. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, a conversion on the schematic with the core extracted took 2.4 to 2.8 minutes (ngspice 45, one thread, gear method with KLU and a truncation tolerance of 50), and its block simulations, transfer terms and trim 1.2 to 2.1 minutes more. Four of the eight conversions at slow_cold and fast_hot stopped with "timestep too small" early in the run and finished at a tighter tolerance, at a cost of up to 1.3 minutes. The job (`.ci/run` with an empty HOME) took 29.7 minutes of wall time on 8 cores against the project's budget of 30 minutes, 27.7 of them in `signoff run signoff/tracyc.toml`; a second job on a clean clone of the next commit took 28.2 minutes with the same figures.
+In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 41.1 minutes of wall time on 8 cores against the project's budget of 30 minutes, 35.9 of them in the specification rows of `signoff run signoff/tracyc.toml` and 3.4 in its planted faults. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

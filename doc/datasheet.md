@@ -49,26 +49,26 @@ VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V,
 | DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 0 LSB | | tt | schematic, core extracted |
 | code error after a full-scale conversion, and after a reset in phase 2 | at most 1 LSB | 0 LSB | | tt, 796.875 mV | schematic, core extracted |
 | model against transistors, same input and trim | at most 1 LSB | 0 LSB | 0 LSB | every corner | schematic, core extracted, and model |
-| model against transistors along a conversion, input-referred, eleven reads (the project's trace row) | at most 0.1 LSB | 0.078 LSB | 0.105 LSB (unmet) | fast_hot, 796.875 mV | schematic, core extracted, and model |
-| DNL after trim | at most 0.6 LSB | 0.125 LSB | 0.814 LSB (unmet) | fast_hot sample 16 of 20 | model |
-| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.095 LSB | 0.313 LSB | slow_cold | model |
-| SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.76 dB | 55.02 dB | fast_hot | model with `.noise` estimate |
-| power from VDD, references excluded | at most 70 uW at tt | 45.4 uW | | tt | schematic, core extracted |
+| model against transistors along a conversion, input-referred, eleven reads (the project's trace row) | at most 0.1 LSB | 0.079 LSB | 0.104 LSB (unmet) | fast_hot, 3.125 mV | schematic, core extracted, and model |
+| DNL after trim | at most 0.6 LSB | 0.070 LSB | 0.423 LSB | tt sample 16 of 20 | model |
+| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.070 LSB | 0.146 LSB | slow_cold | model |
+| SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.84 dB | 55.62 dB | slow_cold | model with `.noise` estimate |
+| power from VDD, references excluded | at most 70 uW at tt | 45.8 uW | | tt | schematic, core extracted |
 | OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
 | OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
 | CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
-| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.005 mV | 0.084 mV | slow_cold | schematic, core extracted |
-| comparator offset, sigma of 30 samples | at most 2 mV | 0.649 mV | | tt | schematic |
-| OTA offset, sigma of 30 samples | at most 0.35 mV | 0.421 mV (unmet) | | tt | schematic |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.005 mV | 0.077 mV | slow_cold | schematic, core extracted |
+| comparator offset, sigma of 30 samples | at most 2 mV (0.50 mV, the project's share of the decision offset) | 0.641 mV (share unmet) | | tt | schematic |
+| OTA offset, sigma of 30 samples | at most 0.35 mV (0.30 mV, the project's share of the decision offset) | 0.421 mV (unmet) | | tt | schematic |
 | bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
 
 The power drawn from VDD at each corner, from the same convert runs (schematic, core extracted):
 
 | corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| power (uW) | 45.4 | 24.8 | 78.9 |
+| power (uW) | 45.8 | 25.1 | 79.2 |
 
-The specification holds power to 70 uW at the typical corner alone. The current from VDD is 8.3 uA at slow_cold and 21.9 uA at fast_hot. The controller draws about 0.05 uW from VDDD.
+The specification holds power to 70 uW at the typical corner alone. The current from VDD is 8.4 uA at slow_cold and 22.0 uA at fast_hot. The controller draws about 0.05 uW from VDDD.
 
 `make plots` draws this plot and the others from the tt runs of the same job, and `make core-png` the layout. DNL and INL at tt without mismatch, from the lower edge of every code found to LSB/128 on the model without noise:
 
@@ -113,12 +113,12 @@ The settling of the gain-of-8 transfer with a full-scale residue at tt, from the
 
 ## Layout
 
-The drawn capacitor core measures 263.0 um by 213.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um, with a setup slack of 9.388 ns and a hold slack of 0.102 ns over the slow and fast Liberty corners.
+The drawn capacitor core measures 263.0 um by 215.2 um (`make gds`). The controller, routed by the kit's stock OpenROAD flow in the flow bench of the same job, has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um, with a setup slack of 9.388 ns and a hold slack of 0.102 ns over the slow and fast Liberty corners.
 
 ![core layout](core_layout.png)
 
 ## Known limits
 
-- **Model along a conversion.** At fast_hot the model follows the transistors within 0.105 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.078 and 0.060 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lie within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB (`make edges`, the edges document).
+- **Model along a conversion.** At fast_hot the model follows the transistors within 0.104 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.079 and 0.069 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lay within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB, on the core before the trim repair (`make edges`, the edges document); they were not measured again.
 - **Decision offset.** The OTA's and the comparator's offsets are 0.421 mV and 0.641 mV sigma (30 samples at tt, schematic), 0.77 mV together against the architecture's 0.6 mV, split as 0.30 mV and 0.50 mV; the OTA's also misses the specification's 0.35 mV. A longer OTA pair gives 0.300 mV and a larger comparator pair 0.471 mV, but with either the model no longer follows the converter within 0.1 LSB along a conversion (design notes, OTA and Comparator). The DNL figures above include the present offsets.
 - **Corners.** The rows are judged at the three corners above, and the OTA's loop margins also at ss with bcs passives at -40 C and 3.0 V (67.96 deg and 94.70 deg, `signoff run signoff/ota_corners.toml`). The other crossings of the specification's ranges are run outside CI.

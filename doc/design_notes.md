@@ -42,12 +42,12 @@ Failures met while building tracyc, each with its cause and the fix that was kep
   The 60 samples of the CI job's linearity runs show the limit. At the seven codes below the phase-1 thresholds (63 to 447) the DNL spreads with a sigma of 0.19 to 0.27 LSB about means within 0.07 LSB of zero. The trim leaves the width of code 255 anywhere within half of its 0.35 LSB step, which alone puts an even spread of 0.54 LSB, a sigma of 0.16 LSB, on codes 127 and 383, whose sigmas are the largest at 0.24 and 0.27 LSB. The decision offset, 0.77 mV sigma of the OTA and the comparator together, adds 0.12 LSB sigma at all seven codes, and the ladder's own mismatch the rest. The worst of seven such codes over 60 samples lands near 2.7 sigma, 0.65 to 0.75 LSB, against the row's 0.6 LSB, and tt sample 16 is that case. That reading was wrong: the trim on the drawn core did not act as a load on n0, and the next entry repairs it, which meets the row.
 
 - **On the drawn core the trim did not act as a load on n0, and at slow_cold bit 0 weighed 0.19 LSB more with bit 1 high.** Trim bit 1 moved the step from code 1 to 2 against its ideal share, because trim plate 1's Metal4 column ran 0.82 um beside plate 1's column for 17.6 um and took 1.10 fF from it; with the bit clear that plate is n0, so bit 1 drove n0 directly. Trim plate 0 took 0.21 fF from node A's drop the same way. At ss, -40 C and 3.0 V the nmos that shorts a clear plate to n0 opened as n0 rose towards 2.3 V at the upper codes (its gate at VDD, its source lifted by the body effect), and the plate then took its stray off n0 only with bit 1 high: the bit-0 steps were +0.005 and +0.195 LSB at trim 4 with bit 1 low and high, against -0.055 and -0.048 LSB at 27 C (ladder bench, extracted core). Both switches of each trim plate are now 0.3u/0.3u transmission gates, and a Metal4 vss column stands between each trim plate's column and plate 1's and node A's. Every trim bit now moves the step from code 1 to 2 by +0.42 to +0.43 and the bit-0 steps by -0.69 to -0.73 times its move of code 255, in every pair of codes that differ in it, and at slow_cold the two bit-0 steps differ by 0.012 LSB at the code picked there (`signoff run signoff/core.toml`). The gates' junctions add about 1.9 fF to a clear plate's stray, so the trim capacitors grew to about 2 um.
-  1. The gates, the vss columns and capacitors sized for 0.225 LSB steps: the plates took 0.39 to 0.62 fF from one another, so a bit weighed less once another was set, and the steps ran from 0.13 to 0.28 LSB; the eight codes spanned 1.4 LSB against the 1.9 LSB that the corners need at 27 C (0.6 to 0.7 LSB either side of tt) with three sigma of mismatch. With larger capacitors (2.01, 2.11 and 2.13 um) the steps ran from 0.21 to 0.35 LSB, and the dnl row was met at 0.513 LSB.
+  1. The gates, the vss columns and capacitors sized for 0.225 LSB steps: the plates took 0.39 to 0.62 fF from one another, so a bit weighed less once another was set, and the steps ran from 0.13 to 0.28 LSB; the eight codes spanned 1.4 LSB against the 1.9 LSB that the corners need at 27 C (0.6 to 0.7 LSB either side of tt) with three sigma of mismatch. With larger capacitors (2.01, 2.11 and 2.13 um) the steps ran from 0.21 to 0.35 LSB, and the dnl row was met at 0.513 LSB (`signoff sim signoff/tracyc.toml linearity`, model on the extracted core).
   2. Each trim plate leaving the array above its own switches, to shorten the bus tracks: the couplings moved between the plates but did not shrink, and the steps ran from 0.08 to 0.57 LSB. Reverted.
   3. n0 guard tracks in place of vss between the trim tracks, so that the plates' bus coupling would join their weight instead of loading n0: 5.5 fF of stray moved from vss onto n0, but n0 took 2.3 fF more to vss and the corners stayed 0.6 to 0.7 LSB either side of tt. Reverted. Moving the channel shields beside S1 away from its plates removed 2.5 fF of n0's 21.7 fF to vss and was not kept either: the extraction's capacitances scaled by 1.1 move code 255 by 0.56 LSB, 0.26 LSB of it through n0's capacitance to vss, so the corner spread has no single large source.
   4. Magic extractions of variants located the couplings between the plates in the switch row's columns, where a plate's column ran 3.2 to 4.4 um from the next bit's, in the columns that crossed other bits' bus tracks, and between the capacitor rows. The trim tracks now lie in the order of bits 2, 1 and 0, so that only trim 0's exit crosses another bit's track; trim 2's off switch comes before its on switch, so that its n0 column stands between trim 1's and trim 2's columns; and n0 runs on Metal5 between the rows and between trim 1 and trim 0. The plates now take 0.05 to 0.22 fF from one another, and with capacitors of 2.01, 1.89 and 2.25 um the steps are 0.24 to 0.32 LSB at tt. This is kept.
 
-  The kept trim spans 1.98 LSB at tt and leaves three sigma of the mismatch of code 255 beyond the nominal codes of slow_cold and fast_hot. At the code each corner picks at 27 C and 3.3 V, the worst phase-1 step errs by 0.044, 0.127 and 0.116 LSB at tt, slow_cold and fast_hot at the corner's own temperature and supply (trimmed_step_error), nearly all of it the trim's own residue on the step from code 3 to 4. Taken to an exact trim, the steps lie within 0.04 LSB, and the step from code 1 to 2 sits 0.03 to 0.04 LSB low at all three corners. No fixed capacitor was added for it: 0.26 fF across S2 would centre it, less than the smallest MIM, and 5 nm on bit 1's edge would overshoot by three times.
+  The kept trim spans 1.98 LSB at tt and leaves three sigma of the mismatch of code 255 beyond the nominal codes of slow_cold and fast_hot. At the code each corner picks at 27 C and 3.3 V, the worst phase-1 step errs by 0.044, 0.127 and 0.116 LSB at tt, slow_cold and fast_hot at the corner's own temperature and supply (trimmed_step_error), nearly all of it the trim's own residue on the step from code 3 to 4. Taken to an exact trim, the steps lie within 0.04 LSB, and the step from code 1 to 2 sits 0.03 to 0.04 LSB low at all three corners. No fixed capacitor was added for it: 0.26 fF across S2 would centre it, less than the smallest MIM, and 5 nm on bit 1's edge would overshoot by three times. The dnl row is met at 0.423 LSB worst over its 60 samples (tt sample 16), 0.360 and 0.420 LSB at slow_cold and fast_hot (CI job, model on the extracted core).
 
 ## Core layout
 
