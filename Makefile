@@ -90,12 +90,9 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q -n 8 tests
 
-# the OTA's own corner runs beside the core's configuration; either one failing fails the target
 signoff: all
-	@mkdir -p build
-	signoff run signoff/ota_corners.toml > build/ota_corners.log 2>&1 & other=$$!; \
-	signoff run signoff/core.toml; core=$$?; \
-	wait $$other; corners=$$?; cat build/ota_corners.log; test $$core -eq 0 -a $$corners -eq 0
+	signoff run signoff/core.toml
+	signoff run signoff/ota_corners.toml
 	signoff run signoff/tracyc.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -80,7 +80,7 @@ xs1_2 n1 n0 cap_cmim w=12.5u l=12.5u
 * so that the trim reaches a zero code 255 width error at every corner
 xterm n0 vcm cap_cmim w=10.62u l=10.62u
 
-* trim, 0.225 LSB a step at tt. A bit set puts its capacitor and the plate's coupling to n0 on n0;
+* trim, 0.24 to 0.32 LSB a step at tt. A bit set puts its capacitor and the plate's coupling to n0 on n0;
 * a bit clear puts the plate's stray (wires to vss, the switches' junctions) there instead, so each
 * capacitor is sized from the extracted core to exceed its plate's stray by 1, 2 or 4 trim steps
 xtrim0 n0 trim_plate0 cap_cmim w=2.01u l=2.01u

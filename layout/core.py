@@ -64,7 +64,8 @@ HALF_PORTS = {
 # top plates, and the trim plates that join n0 when off, never run beside a driven plate
 SENSITIVE = {"a", "cs1_right", "cs7_right", "n0", "n1", "trim_plate0", "trim_plate1", "trim_plate2"}
 
-# array bus of a half: node A's group, n0's group and the driven plates, vss between the groups
+# array bus of a half: node A's group, n0's group and the driven plates, vss between the groups; the trim
+# tracks run in the order of bits 2, 1 and 0, so that only trim 0's exit crosses another bit's track
 ARRAY_BUS = ["vss", "a", "vss", "cs7_right", "cs1_right", "vss", "n0", "vss", "trim_plate2", "vss", "trim_plate1", "vss",
              "trim_plate0", "vss", "cs7_left", "cs1_left", "cf_far", "vss", "plate2", "plate1", "plate0", "vcm", "ladder_reset",
              "vss"]
@@ -108,6 +109,7 @@ ROW = [
     ("trim", "trim0_b", "trim_plate0", "n0"),
     ("trim", "trim1", "trim_plate1", "vcm"),
     ("trim", "trim1_b", "trim_plate1", "n0"),
+    # trim 2's off switch first, so that its n0 column stands between trim 1's and trim 2's plate columns
     ("trim", "trim2_b", "trim_plate2", "n0"),
     ("trim", "trim2", "trim_plate2", "vcm"),
     ("shield", None, None, None),
@@ -560,7 +562,7 @@ class Half:
 
     def draw_trim(self):
         """Trim capacitors under the termination: the trim1 pair and trim0, then the trim2 pair."""
-        # Plates of different bits keep 1.8 um apart under the n0 top plate metal, so that no bit's
+        # Plates of different bits keep at least 1.7 um apart under the n0 top plate metal, so that no bit's
         # plate couples to another's: such a coupling adds to a code once one bit is on and the other
         # off, and makes the steps uneven.
         rows = [(TRIM_ROW1, [(-4.4, TRIM1_WIDTH), (-1.6, TRIM1_WIDTH), (3.4, TRIM0_WIDTH)]),

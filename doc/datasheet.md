@@ -76,7 +76,7 @@ The specification holds power to 70 uW at the typical corner alone. The current 
 
 ## Trim
 
-TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, which widens code 255 in steps of 0.24 to 0.32 LSB at tt over a span of 2.0 LSB, and moves the other phase-1 steps as a load on that node alone. Trim each part once at 27 C and 3.3 V:
+TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, which widens code 255 in steps of 0.24 to 0.32 LSB at tt over a span of 2.0 LSB, and moves the other phase-1 steps as a load on that node alone (ladder bench on the extracted core, `signoff run signoff/core.toml` of the same CI job). Trim each part once at 27 C and 3.3 V:
 
 1. For each TRIM code from 0 to 7, ramp the input slowly across mid scale and record the input where the code first reaches 255 and the input where it first reaches 257.
 2. Keep the code whose distance between the two inputs is closest to two LSB (12.5 mV); on equal distances keep the lower code.
@@ -120,5 +120,5 @@ The drawn capacitor core measures 263.0 um by 215.2 um (`make gds`). The control
 ## Known limits
 
 - **Model along a conversion.** At fast_hot the model follows the transistors within 0.104 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.079 and 0.069 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lay within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB, on the core before the trim repair (`make edges`, the edges document); they were not measured again.
-- **Decision offset.** The OTA's and the comparator's offsets are 0.421 mV and 0.641 mV sigma (30 samples at tt, schematic), 0.77 mV together against the architecture's 0.6 mV, split as 0.30 mV and 0.50 mV; the OTA's also misses the specification's 0.35 mV. A longer OTA pair gives 0.300 mV and a larger comparator pair 0.471 mV, but with either the model no longer follows the converter within 0.1 LSB along a conversion (design notes, OTA and Comparator). The DNL figures above include the present offsets.
+- **Decision offset.** The OTA's and the comparator's offsets are 0.421 mV and 0.641 mV sigma (30 samples at tt, schematic, the CI job), 0.77 mV together against the architecture's 0.6 mV, split as 0.30 mV and 0.50 mV; the OTA's also misses the specification's 0.35 mV. A longer OTA pair gives 0.300 mV and a larger comparator pair 0.471 mV (schematic, `signoff sim` runs outside CI), but with either the model no longer follows the converter within 0.1 LSB along a conversion (design notes, OTA and Comparator). The DNL figures above include the present offsets.
 - **Corners.** The rows are judged at the three corners above, and the OTA's loop margins also at ss with bcs passives at -40 C and 3.0 V (67.96 deg and 94.70 deg, `signoff run signoff/ota_corners.toml`). The other crossings of the specification's ranges are run outside CI.
