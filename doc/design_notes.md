@@ -53,7 +53,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
 - **LVS refused the core's schematic.** Its estimated `cparasitic` loads are ideal elements, which the schematic of a drawn cell may not hold. They were removed, and every bench that holds the core now simulates its extraction.
 - **The first working layout coupled driven plates into top plates by tens of femtofarads.** Adjacent parallel tracks gave 34 fF between Cs1's two plates (7 % on Cs1), 18 fF from bit 2's plate to Cs1's top plate, 19 fF from n0 to Cf's far plate and 23 fF between the outputs. Top-plate nets and driven nets now run in separate channels, the array bus is grouped with vss between its groups, and data tracks are spaced and cut to their own span.
-- **DRC and LVS slips while drawing.** The N-well tie strip ran to the ends of its well (NW.e1) and now stops 0.7 um inside it. A Metal3 pass-through of `ladder_reset` shorted to the Metal3 shields and now runs on Metal4. A corner via landed on a neighbouring track and merged Cs1's top plate with Cs7's bottom plate, so the tracks between rows 1 and 2 were re-planned. A 0.3 um gate jog between 0.4 um pads left an M2.b notch, and a jumper tab overhung its plate by 0.02 um (TM1.a).
+- **DRC and LVS slips while drawing.** The N-well tie strip ran to the ends of its well (NW.e1) and now stops 0.7 um inside it. A Metal3 pass-through of `ladder_reset` shorted to the Metal3 shields and now runs on Metal4. A corner via landed on a neighbouring track and merged Cs1's top plate with Cs7's bottom plate, so the tracks between rows 1 and 2 were re-planned. A 0.3 um gate jog between 0.4 um pads left an M2.b notch, and a jumper tab overhung its plate by 0.02 um (TM1.a). With the trim repair, the via that ties trim plate 1's vss column sat 0.20 um from plate 1's column (M4.b) and moved 0.3 um aside; the TopMetal1 strip that joins a trim row's top plates, lower than its 2 um capacitors, left a notch beside them (MIM.e) and now stands 0.2 um past their edges; in the n0-guard attempt the vss columns' ties landed on the guards and merged vss with n0 in the extraction; and moving trim 1's off switch before its on switch pushed the switch row into the other half (Gat.b, Cnt.j and LVS shorts), so only trim 2's pair was swapped.
 - **n1 carries 15.4 fF in the extraction against the plan's 0.5 fF.** Most of it is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1. The other 4.8 fF goes to the substrate, because the extraction takes each top plate's TopMetal1 to the substrate as if no bottom plate lay under it. The fringe to node A adds to S2, so S2's units are drawn at 12.45 um rather than 12.5 um to keep bit 1 at half the MSB. The part to the substrate does not scale with the MIM corners, and it moves the width of code 255 between slow_cold and fast_hot by about 1.1 LSB, which the trim covers.
 - **With the drawn core the width of code 255 was 2.3 LSB too wide at the mid trim code, and the trim steps were 0.02 to 0.43 LSB and not monotonic.** n0 carries 37 fF of wiring, half of it to the substrate, and every trim plate joins n0 with its own 3 to 7 fF of wiring and switch junctions when its bit is off. A bit's weight is then its capacitor less that overhead, and resizing the capacitors also moved the trim wires, so their coupling changed with each try. The trim capacitors now sit on fixed sites, so that a new size leaves every wire where it was, and the weights were measured at two sizes to find each plate's overhead. The termination is 11.2 um, and the trim capacitors are 1.41 um, two of 1.4 um and four of 1.29 um. The eight codes span -0.89 to +0.91 LSB at tt in steps of 0.11 to 0.35 LSB, and the best code is within 0.13 LSB at every corner (core configuration, extracted). Plate-to-plate coupling still makes two bits together weigh about 0.15 LSB less than their sum, so the steps are not uniform.
 - **Shields between the trim plates on the array bus made the trim worse.** They cut the plate-to-plate coupling but added 2 to 3 fF to ground on each plate, which subtracts from the weight of an off bit, and bit 1 dropped to a quarter of bit 0's weight. They were kept, and the capacitors were sized with them.
