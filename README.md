@@ -144,7 +144,7 @@ The trace row reads at most 0.079 LSB at tt (796.875 mV), 0.069 LSB at slow_cold
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it; it was not rerun on the present core and schedule. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 41.1 minutes of wall time on 8 cores against the project's budget of 30 minutes, 35.9 of them in the specification rows of `signoff run signoff/tracyc.toml` and 3.4 in its planted faults. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
+In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 41.1 minutes of wall time on 8 cores against the project's budget of 30 minutes, 35.9 of them in the specification rows of `signoff run signoff/tracyc.toml` and 3.4 in its planted faults; a second job on a clean clone of a later commit, whose changes touch only comments, the order of the three configurations and the pending list, took 39.0 minutes with the same figures. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

@@ -164,7 +164,7 @@ A weaker tail lowers the pair's overdrive and with it the share of the length sp
 - **The first mode-change runs of the convert bench were void.** `sum` is not a vector function in ngspice 45, so the bench counts VALID pulses as length times mean. `meas tran code find code` replaced the vector `code` with its scalar result, so a later find on it failed with "out of interval", and the DOUT vector is now `dout_code`.
 - **The run of two conversions took the first conversion's VALID for the judged one.** The first VALID comes at 100.0 us, just after the 100 us shift where the search began. The search now starts 50 us into the judged conversion.
 - **The convert bench showed 0.8 % of excess gain in the phase 2 and phase 3 transfers.** It read the output 0.4 us into each strobe cycle, when the comparator's kick-back had moved the outputs by about 14 mV, mostly after the decision. The waveform 3 us before the strobe matched 1.6 V - 8 r within 0.5 mV. The bench now reads the output 50 ns before each strobe.
-- **The CI job took 41.1 minutes of wall time against the project's budget of 30 (`.ci/run` on a clean clone, 8 cores).** The specification rows of `signoff run signoff/tracyc.toml` took 35.9 minutes and its planted faults 3.4, against 28.5 and 0.6 before the trim repair. The sums of the runs' wall times show where: the 63 linearity runs took 8,162 s against 6,407 s, the twelve command conversions 3,861 s against 3,223 s, the comparator's 30 samples 727 s against 559 s. Three changes cost the time. The trim's transmission gates add 12 PSP devices to the core, and the ladder bench's eight codes take 30 s against 24 s on one thread on the same deck, so every run that holds the core slows by about a quarter; inside a linearity run at slow_cold the ladder at 27 C took 41 s and the transfer bench at the corner 39 s. The wire loads of the level shifters add 14 % to each conversion, though no conversion needed a retry any more, and those of the comparator about 30 % to its bench. The planted S2 fault runs three linearity runs where it ran one ladder run. Two savings were kept: the settling bench at a truncation tolerance of 50 (322 s against 170 s at slow_cold, 0.085 against 0.078 mV) and the open-loop bench's CMFB settled for 30 us instead of 60 us (the same offset within 3 nV). Three were measured and dropped: the trim pick on the ladder bench's own residue terms instead of the transfer bench's at 27 C, which changed the pick in 12 of 63 linearity runs; the ladder bench's steps halved to 0.5 us, which moved the residue gain by 1e-4; and a quarter of the steps, which broke the bench. The budget is not met.
+- **The CI job took 41.1 minutes of wall time against the project's budget of 30 (`.ci/run` on a clean clone, 8 cores).** The specification rows of `signoff run signoff/tracyc.toml` took 35.9 minutes and its planted faults 3.4, against 28.5 and 0.6 before the trim repair; a second job took 39.0 minutes. The sums of the runs' wall times show where: the 63 linearity runs took 8,162 s against 6,407 s, the twelve command conversions 3,861 s against 3,223 s, the comparator's 30 samples 727 s against 559 s. Three changes cost the time. The trim's transmission gates add 12 PSP devices to the core, and the ladder bench's eight codes take 30 s against 24 s on one thread on the same deck, so every run that holds the core slows by about a quarter; inside a linearity run at slow_cold the ladder at 27 C took 41 s and the transfer bench at the corner 39 s. The wire loads of the level shifters add 14 % to each conversion, though no conversion needed a retry any more, and those of the comparator about 30 % to its bench. The planted S2 fault runs three linearity runs where it ran one ladder run. Two savings were kept: the settling bench at a truncation tolerance of 50 (322 s against 170 s at slow_cold, 0.085 against 0.078 mV) and the open-loop bench's CMFB settled for 30 us instead of 60 us (the same offset within 3 nV). Three were measured and dropped: the trim pick on the ladder bench's own residue terms instead of the transfer bench's at 27 C, which changed the pick in 12 of 63 linearity runs; the ladder bench's steps halved to 0.5 us, which moved the residue gain by 1e-4; and a quarter of the steps, which broke the bench. The budget is not met.
 - **The model's trace read list did not compile.** Icarus does not take unpacked array parameters, so the eleven read cycles are variables set in an initial block.
 - **The transfer bench's reads carried only seven digits.** `meas` keeps seven and `echo` six, too few for a charge ratio read from a 1.6 V output. The deck interpolates each read from the waveform itself and writes it from its integer parts. `compose` read a list of values with a negative one as a subtraction, so the deck sets its inputs one at a time.
 - **The first `make edges` run stopped in its first round.** `signoff sim` exits with 1 when a row misses, as the trace row did at an input beside an edge, and the script took that for a failed run. It now judges each run by the conversion line of its own log, and a run without one fails.
