@@ -1,8 +1,9 @@
-ota loop gain in unity feedback with 2.1 pF a side
+ota loop gain in the phase-1 sample, each output through the core's unity switch onto node A
 
 * supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
+vdigital vddd 0 {vddd}
 vbench bench_supply 0 {vdd}
 
 * bias current through a real nmos mirror
@@ -10,12 +11,23 @@ ireference bench_supply bias_diode 1u
 xmirror_diode bias_diode bias_diode vss vss sg13_hv_nmos w=2u l=4u as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
 xmirror_out ibias bias_diode vss vss sg13_hv_nmos w=2u l=4u as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
 
-* common-mode reference divider
-vrefp refp 0 {2.4 + 0}
-vrefn refn 0 {0.8 + 0}
-xdivider_top refp vcm vss rppd w=0.5u l=480u
-xdivider_bottom vcm refn vss rppd w=0.5u l=480u
+* references through 20 Ohm
+vrefp_source vrefp_s 0 {2.4 + 0}
+vrefn_source vrefn_s 0 {0.8 + 0}
+rrefp vrefp_s vrefp 20
+rrefn vrefn_s vrefn 20
+
+* Common-mode divider of two rppd segments and 2 pF, close to the vcm cell. The cell's eight segments
+* left the held operating point singular at -40 C and 3.6 V with gmin at 1e-15.
+xdivider_top vrefp vcm vss rppd w=0.5u l=480u
+xdivider_bottom vcm vrefn vss rppd w=0.5u l=480u
 xvcm_cap vcm vss cap_cmim w=36.5u l=36.5u
+
+* input at mid scale through 10 kOhm
+vinp_source vinp_s 0 {1.6 + 0}
+vinn_source vinn_s 0 {1.6 + 0}
+rinp vinp_s vinp 10k
+rinn vinn_s vinn 10k
 
 * cmfb clocks
 * cm1 is high from 0 to 500 ns, so operating points and ac runs hold that phase
@@ -28,35 +40,30 @@ rclock1_b clock1_b cm1_b 1k
 rclock2 clock2 cm2 1k
 rclock2_b clock2_b cm2_b 1k
 
-* amplifier
+* amplifier; node A of the p half drives the inverting input through the break below
 xdut inp inn outp outn vcm ibias cm1 cm1_b cm2 cm2_b vdd vss ota
 
-* loads of 2.1 pF a side
-xload_p1 outp vss cap_cmim w=12.5u l=12.5u
-xload_p2 outp vss cap_cmim w=12.5u l=12.5u
-xload_p3 outp vss cap_cmim w=12.5u l=12.5u
-xload_p4 outp vss cap_cmim w=12.5u l=12.5u
-xload_p5 outp vss cap_cmim w=12.5u l=12.5u
-xload_p6 outp vss cap_cmim w=12.5u l=12.5u
-xload_p7 outp vss cap_cmim w=12.5u l=12.5u
-xload_p8 outp vss cap_cmim w=12.5u l=12.5u
-xwire_p outp vss cparasitic c=225f
-xload_n1 outn vss cap_cmim w=12.5u l=12.5u
-xload_n2 outn vss cap_cmim w=12.5u l=12.5u
-xload_n3 outn vss cap_cmim w=12.5u l=12.5u
-xload_n4 outn vss cap_cmim w=12.5u l=12.5u
-xload_n5 outn vss cap_cmim w=12.5u l=12.5u
-xload_n6 outn vss cap_cmim w=12.5u l=12.5u
-xload_n7 outn vss cap_cmim w=12.5u l=12.5u
-xload_n8 outn vss cap_cmim w=12.5u l=12.5u
-xwire_n outn vss cparasitic c=225f
+* Core in the controller's switch state of the phase-1 sample (cycle 10): unity, Cf's far plate on
+* VCM, Cs1 between the input and node A, Cs7 on VCM, the ladder reset at code 4, TRIM 4. Each
+* control line is tied to the rail that its level shifter holds.
+xcore vinp vinn vrefp vrefn vcm ap an outp outn
++ vdd vss vss vdd vdd vss
++ vdd vss vss vdd vss vdd vdd vss
++ vdd vss vss vdd vss vdd
++ vss vdd vdd vss vdd vss
++ vdd vss vss vdd vss vdd
++ vss vdd vdd vss vdd vss
++ vdd vss vss vdd vss vdd vdd vss core
 
-* unity feedback with tian injection points
-* the sense sources carry the current that leaves each output; the inject sources sit between it and the input it drives
-vsense_p outp join_p 0
+* comparator in reset, the outputs' next stage
+xcomparator outp outn vss vdd decision vddd vdd vss comparator
+
+* tian injection points between each node A and the input it drives
+* the sense sources carry the current that leaves node A; the inject sources sit between it and the input
+vsense_p ap join_p 0
 vinject_p inn join_p dc 0 ac 0
 iinject_p 0 join_p dc 0 ac 0
-vsense_n outn join_n 0
+vsense_n an join_n 0
 vinject_n inp join_n dc 0 ac 0
 iinject_n 0 join_n dc 0 ac 0
 
@@ -179,7 +186,7 @@ alter @vinject_p[acmag] = 0.5
 alter @vinject_n[acmag] = 0.5
 alter @vinject_n[acphase] = 180
 ac dec 40 100 1g
-let tv = -(v(outp) - v(outn))/(v(inn) - v(inp))
+let tv = -(v(ap) - v(an))/(v(inn) - v(inp))
 set dm_voltage_plot = $curplot
 
 * differential loop, current injection
@@ -250,7 +257,8 @@ alter cshort_outn = 1e-18
 alter @vforce_load[acmag] = 0
 alter rforce_load = 1e15
 
-* first-stage common-mode loop, the same way at tail_gate
+* First-stage common-mode loop, the same way at tail_gate. With the core in the bench, these two
+* operating points often converge only through ngspice's transient fallback; they give information alone.
 alter rforce_tail = 1m
 alter @vforce_tail[acmag] = 1
 ac dec 40 100 1g
