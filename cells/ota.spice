@@ -42,7 +42,7 @@ xzero_p first_p zero_p vss rppd w=0.5u l=150u
 * 77 kOhm puts the zero in the left half plane below the output pole
 xzero_n first_n zero_n vss rppd w=0.5u l=150u
 xmiller_p zero_p outp cap_cmim w=22u l=22u
-* 0.73 pF sets the crossing near 3.7 MHz at tt and keeps 68 deg at ss, -40 C with bcs passives
+* 0.73 pF sets the crossing near 3.3 MHz at tt in the phase-1 sample and keeps 69.6 deg at ss, -40 C with bcs passives
 xmiller_n zero_n outn cap_cmim w=22u l=22u
 
 * output common-mode feedback

@@ -113,7 +113,7 @@ ROW = [
     ("trim", "trim2_b", "trim_plate2", "n0"),
     ("trim", "trim2", "trim_plate2", "vcm"),
     ("shield", None, None, None),
-    ("small", "unity", "a", "out"),
+    ("large", "unity", "a", "out"),
     ("small", "cs1_to_a", "cs1_right", "a"),
     ("small", "cs7_to_a", "cs7_right", "a"),
     ("small", "cs1_to_vcm", "cs1_right", "vcm"),
