@@ -28,7 +28,7 @@ Findings on the plan
      - The drawn core, whose extraction every bench simulates, and the ladder bench in
        ``signoff run signoff/core.toml`` (trim_reach). The extraction puts 18.6 fF on n1, 9.0 fF
        of it to vss, and S2 and the termination are sized from it. The dnl row on
-       the model (linearity) is met at 0.420 LSB over 60 samples.
+       the model (linearity) is met at 0.474 LSB over 60 samples.
    * - 2
      - high
      - With 10 um units and 0.8 mV of decision offset, a fifth of the 20-sample seeds exceed
@@ -39,7 +39,7 @@ Findings on the plan
        over 30 samples (ota_offset_sigma, pending at 0.421 mV), and the ladder bench on the
        extracted core for the trim's range and its spread under mismatch (trim_reach,
        ladder_mismatch_sigma). The trim's steps are 0.24 to 0.32 LSB at tt, and the dnl row
-       on the model (linearity) is met at 0.420 LSB over 60 samples; the decision offset
+       on the model (linearity) is met at 0.474 LSB over 60 samples; the decision offset
        stands at 0.421 mV (OTA) and 0.641 mV (comparator), and both parts' rows are in the
        pending list.
    * - 3
@@ -55,7 +55,9 @@ Findings on the plan
      - The large input pairs load each output with 1.6 to 2.1 pF in unity feedback, which
        takes a 65 degree design down to about 59 degrees.
      - The OTA is sized for 2.1 pF a side and 0.4 pF on node A, crossing at least 2.5 MHz.
-     - The ota_loop bench with 2.1 pF a side (ota_phase_margin, cmfb_phase_margin).
+     - The ota_loop bench, which closes the loop as the phase-1 sample does, through the
+       extracted core's unity switch onto node A with the comparator on the outputs
+       (ota_phase_margin, cmfb_phase_margin).
    * - 5
      - medium
      - An NMOS StrongARM pair within 0.5 pF cannot reach 0.6 mV of offset.
@@ -184,7 +186,7 @@ Findings on the first cut
      - The OTA's offset over 30 samples, a row on the drawn core's best trim, and the dnl row
        on the model to decide whether the comparator must grow.
      - ota_offset_sigma (0.421 mV against 0.35 mV, pending), trim_reach and
-       ladder_mismatch_sigma, and the dnl row on the model, which is met at 0.420 LSB over 60
+       ladder_mismatch_sigma, and the dnl row on the model, which is met at 0.474 LSB over 60
        samples with the comparator as it is.
    * - 15
      - low
@@ -215,8 +217,9 @@ second reading checked the plan's fix by hand. Their findings are numbered as in
        the edge that ended the last strobe; codes 255 and 383 were 1.6 and 1.9 LSB wide on
        transistors with no mismatch.
      - The core routes node A away from every net that moves during a hold, under vss shields
-       (0.343 fF in all), and the schedule keeps Cs on node A for a cycle after each search.
-     - The trace row on the convert bench (trace), 0.079, 0.069 and 0.104 LSB at tt, slow_cold
+       (0.517 fF in all, 0.07 fF from the Cs left plates), and the schedule keeps Cs on node A
+       for a cycle after each search.
+     - The trace row on the convert bench (trace), 0.083, 0.071 and 0.105 LSB at tt, slow_cold
        and fast_hot, pending; the logic bench's checks of the schedule (logic_failures);
        ``make edges``, where 15 of 18 transistor edges lie within 0.1 LSB of the model's and
        all within 0.2 LSB.
@@ -315,8 +318,8 @@ that work.
      - medium
      - ss transistors with bcs passives at -40 C and 3.0 V ran only outside CI.
      - A configuration of the project's own, ``signoff/ota_corners.toml``, with that corner.
-     - Its rows ota_phase_margin_slow_bcs (67.96 deg) and cmfb_phase_margin_slow_bcs
-       (94.70 deg), in CI.
+     - Its rows ota_phase_margin_slow_bcs (69.63 deg) and cmfb_phase_margin_slow_bcs
+       (103.68 deg), in CI.
    * - 21
      - low
      - -1003.125 mV at slow_cold converted to 96 on transistors and 95 on the model.

@@ -90,7 +90,7 @@ Three command benches run the model through `model/run_model.py`. convert trims 
 
 ### Core layout
 
-`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it, the plates of different bits at least 1.7 um apart under n0's TopMetal1. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels. Node A leaves the array on Metal3 and Metal4 down one channel beside the centre column, between a Metal4 vss line and under Metal5 vss strips, and Metal5 vss strips stand between the S2 units and the Cs plates; the array bus carries the Cs left-plate and Cf far-plate tracks on Metal2 under a Metal3 vss plate. Cs's top plates, which float between a residue sample and the next transfer, are kept from the ladder: TopMetal1 vss strips stand in the channels where they face n1 and n0, their bus tracks run on Metal2 under a Metal3 vss plate, vss columns flank their switches, and bit 2's plate leaves the array under the dummies. The nets that move while node A holds a charge (the Cs left plates, the outputs and the switches' gate lines) then couple into each node A by 0.343 fF, into n1 by 0.045 fF and into n0 by 0.033 fF, within the plan's 0.35 fF (architecture plan, Layout), and the ladder's nodes couple into Cs1's top plate by 0.099 fF and into Cs7's by 0.058 fF in each half.
+`layout/pcells.py` makes each device of the core's schematic from the kit's PCells in KLayout, and `layout/core.py` places and wires them with gdstk; `make gds` writes `build/gds/core.gds`, and `make core-png` draws `doc/core_layout.png` from it. Each half is a 5 x 5 array of units inside a ring of dummies, and the N half mirrors the P half about the middle line. bit1 is the centre of each array, with the S2 pair beside it on one axis, the S1 pair on the other and n1's reset switch under the bridge to one S2 unit, beside its own substrate tie. bit2 and bit0 sit above and below the centre, Cf, Cs1 and the diagonal pairs of Cs7 are point-symmetric about it, and Cs7 fills the outer ring. The termination takes the dummy site below bit0, and the trim capacitors stand under it, the plates of different bits at least 1.7 um apart under n0's TopMetal1. The switches stand in one row along the bottom edge, between a substrate-tie strip and an N-well tie strip. Top-plate nets and driven plate nets run in separate channels. Node A leaves the array on Metal3 and Metal4 down one channel beside the centre column, between a Metal4 vss line and under Metal5 vss strips, and Metal5 vss strips stand between the S2 units and the Cs plates; the array bus carries the Cs left-plate and Cf far-plate tracks on Metal2 under a Metal3 vss plate. Cs's top plates, which float between a residue sample and the next transfer, are kept from the ladder: TopMetal1 vss strips stand in the channels where they face n1 and n0, their bus tracks run on Metal2 under a Metal3 vss plate, vss columns flank their switches, and bit 2's plate leaves the array under the dummies. The nets that move while node A holds a charge (the Cs left plates, the outputs and the switches' gate lines) then couple into each node A by 0.517 fF, into n1 by 0.045 fF and into n0 by 0.033 fF. Of node A's, 0.19 fF comes from the output across the unity switch's own source and drain and 0.26 fF from the gate lines of node A's three switches; the Cs left plates give 0.07 fF, within the plan's 0.35 fF for them (architecture plan, Layout). The ladder's nodes couple into Cs1's top plate by 0.099 fF and into Cs7's by 0.058 fF in each half.
 
 ![core layout](doc/core_layout.png)
 
@@ -99,7 +99,7 @@ Three command benches run the model through `model/run_model.py`. convert trims 
 | size | 263.0 um x 215.2 um, 0.057 mm2 |
 | n1, each half | 18.6 fF, of which 9.0 fF to vss |
 | n0, each half | 41.1 fF, of which 21.5 fF to vss |
-| node A, each half | 52.9 fF |
+| node A, each half | 53.1 fF |
 | outp, outn | 33.4 fF, 34.1 fF |
 
 The loads are the extracted layout's (`signoff extract signoff/core.toml core`, then `python3 tools/net_loads.py build/extracted/core.spice xhalfp_n1 xhalfp_n0 ap outp outn`), with the drawn capacitors excluded. Most of n1's load is the units' own fringe to node A, n0 and bit 1's plate, which acts in parallel with S2, S1 and bit 1, and the shields to vss. The part to vss exceeds the plan's 0.5 fF, and the trim covers its spread over the corners. S2's units are 12.52 um and bit 2 is 12.51 um, so that bit 1 weighs half of bit 2 after trim; the termination is 10.62 um, and the trim capacitors 2.01 um, two of 1.89 um and two of 2.25 um, all set from the extracted core. The trim tracks lie on the array bus in the order of bits 2, 1 and 0, so that no trim column crosses another bit's track but trim 0's, and n0 runs on Metal5 between the capacitor rows and between trim 1 and trim 0; each trim plate then takes 0.05 to 0.22 fF from the others, plate 1 takes 0.01 fF from bit 1's plate, and no plate takes more than 0.01 fF from node A. The core is 2.8 times the plan's area, because its nets run in 5 um channels between the units.
@@ -117,20 +117,20 @@ Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`m
 | model_agreement | at most 1 LSB | 0 LSB on all four inputs | every corner | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
 | power | at most 70 uW | 45.8 uW | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | ota_dc_gain | at least 75 dB | 105.1 dB | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
-| ota_phase_margin | at least 60 deg | 73.2 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| cmfb_phase_margin | at least 60 deg | 93.7 deg | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| residue_settling | at most 1 mV | 0.077 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| ota_phase_margin | at least 60 deg | 75.8 deg | fast_hot | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| cmfb_phase_margin | at least 60 deg | 101.5 deg | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
+| residue_settling | at most 1 mV | 0.075 mV | slow_cold | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | comparator_offset_sigma | at most 2 mV | 0.641 mV, sigma of 30 samples | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
 | bias_startup | at most 20 us | 2.46 us | slow_cold | schematic | CI, `signoff run signoff/tracyc.toml` |
-| dnl | at most 0.6 LSB | 0.423 LSB, all 60 samples met | tt sample 16 | model | CI, `signoff run signoff/tracyc.toml` |
-| inl (stretch) | at most 0.5 LSB | 0.146 LSB | slow_cold | model | CI, `signoff run signoff/tracyc.toml` |
+| dnl | at most 0.6 LSB | 0.474 LSB, all 60 samples met | tt sample 19 | model | CI, `signoff run signoff/tracyc.toml` |
+| inl (stretch) | at most 0.5 LSB | 0.144 LSB | slow_cold | model | CI, `signoff run signoff/tracyc.toml` |
 | sndr (stretch) | at least 53 dB | 55.62 dB | slow_cold | model, noise estimated from `.noise` | CI, `signoff run signoff/tracyc.toml` |
 | logic_failures | 0 | 0 |  | controller and model in Icarus | CI, `signoff run signoff/tracyc.toml` |
 | logic_reset_unknowns | 0 | 0 |  | controller in Icarus | CI, `signoff run signoff/tracyc.toml` |
 | flow_setup_slack | at least 0 ns | 9.388 ns | slow Liberty corner | routed controller | CI, `signoff run signoff/tracyc.toml` |
 | flow_hold_slack | at least 0 ns | 0.102 ns | fast Liberty corner | routed controller | CI, `signoff run signoff/tracyc.toml` |
 | flow_violations | 0 | 0 |  | routed controller | CI, `signoff run signoff/tracyc.toml` |
-| trace (own row) | at most 0.1 LSB | 0.104 LSB at 3.125 mV; unmet, in the pending list | fast_hot | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
+| trace (own row) | at most 0.1 LSB | 0.105 LSB at 3.125 mV; unmet, in the pending list | fast_hot | schematic, core extracted, and model | CI, `signoff run signoff/tracyc.toml` |
 | dc_error_supply_sag (own row) | at most 2 LSB | 0 LSB on all four inputs | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | ota_offset_sigma (own row) | at most 0.35 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
 | decision_offset_ota (own row) | at most 0.30 mV | 0.421 mV, sigma of 30 samples; unmet, in the pending list | tt | schematic | CI, `signoff run signoff/tracyc.toml` |
@@ -138,13 +138,15 @@ Every figure below comes from the CI job's `signoff run signoff/tracyc.toml` (`m
 | dc_error_after_full_scale (own row) | at most 1 LSB | 0 LSB | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | dc_error_after_reset (own row) | at most 1 LSB | 0 LSB | tt | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 | ota_dc_gain_range_ends (own row) | at least 75 dB | 105.1 dB at 105 C, 3.0 V | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
-| ota_phase_margin_range_ends (own row) | at least 60 deg | 68.6 deg at -40 C, 3.6 V | fast_hot | schematic | CI, `signoff run signoff/tracyc.toml` |
+| ota_phase_margin_range_ends (own row) | at least 60 deg | 71.7 deg at -40 C, 3.6 V | fast_hot | schematic, core extracted | CI, `signoff run signoff/tracyc.toml` |
 
-The trace row reads at most 0.079 LSB at tt (796.875 mV), 0.069 LSB at slow_cold (796.875 mV) and 0.104 LSB at fast_hot (3.125 mV); the design notes (Converter and controller) give its attempts and what remains. Without mismatch, the linearity bench of the same run gives a DNL of 0.070, 0.179 and 0.156 LSB at tt, slow_cold and fast_hot, at trim codes 4, 5 and 1 (model); over the 20 samples of each corner the worst is 0.423, 0.360 and 0.420 LSB. The two decision-offset rows split the architecture's 0.6 mV sigma of the OTA and the comparator together as 0.30 mV and 0.50 mV; the design notes (OTA, Comparator) give the resizes tried and why each was held back. In the core's configuration of the same job, trimmed_step_error reads 0.127 LSB (slow_cold), trim_reach 0.126 LSB and ladder_mismatch_sigma 0.121 LSB, and in the OTA's corner configuration the loop margins at ss with bcs passives, -40 C and 3.0 V are 67.96 deg and 94.70 deg. In the flow bench of the same run, the routed controller has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um.
+The OTA's loop margins are those of the loop as the phase-1 sample closes it (`benches/ota_loop.sp`): each output reaches its node A through the extracted core's unity switch, node A carries Cs1, Cf, the ladder at code 4 and the OTA's input, and the comparator in reset loads the outputs.
+
+The trace row reads at most 0.083 LSB at tt, 0.071 LSB at slow_cold and 0.105 LSB at fast_hot, each at 3.125 mV; the design notes (Converter and controller) give its attempts and what remains. Without mismatch, the linearity bench of the same run gives a DNL of 0.055, 0.164 and 0.141 LSB at tt, slow_cold and fast_hot, at trim codes 4, 5 and 1 (model); over the 20 samples of each corner the worst is 0.474, 0.459 and 0.430 LSB. The two decision-offset rows split the architecture's 0.6 mV sigma of the OTA and the comparator together as 0.30 mV and 0.50 mV; the design notes (OTA, Comparator) give the resizes tried and why each was held back. In the core's configuration of the same job, trimmed_step_error reads 0.127 LSB (slow_cold), trim_reach 0.122 LSB and ladder_mismatch_sigma 0.151 LSB, and in the OTA's corner configuration the loop margins at ss with bcs passives, -40 C and 3.0 V are 69.63 deg and 103.68 deg. In the flow bench of the same run, the routed controller has 482 standard cells (fill aside) of 7,315.7 um2 on a die of 161.24 um by 161.24 um.
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it; it was not rerun on the present core and schedule. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 41.1 minutes of wall time on 8 cores against the project's budget of 30 minutes, 35.9 of them in the specification rows of `signoff run signoff/tracyc.toml` and 3.4 in its planted faults; a second job on a clean clone of a later commit, whose changes touch only comments, the order of the three configurations and the pending list, took 39.0 minutes with the same figures. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
+In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 37.8 minutes of wall time on 8 cores against the project's budget of 30 minutes, 31.5 of them in the specification rows of `signoff run signoff/tracyc.toml` and 2.8 in its planted faults. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

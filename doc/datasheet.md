@@ -49,15 +49,15 @@ VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C, references 2.4 V and 0.8 V,
 | DC code error while VDD falls from 3.6 V to 3.0 V in 3 us, mid trim | at most 2 LSB | 0 LSB | | tt | schematic, core extracted |
 | code error after a full-scale conversion, and after a reset in phase 2 | at most 1 LSB | 0 LSB | | tt, 796.875 mV | schematic, core extracted |
 | model against transistors, same input and trim | at most 1 LSB | 0 LSB | 0 LSB | every corner | schematic, core extracted, and model |
-| model against transistors along a conversion, input-referred, eleven reads (the project's trace row) | at most 0.1 LSB | 0.079 LSB | 0.104 LSB (unmet) | fast_hot, 3.125 mV | schematic, core extracted, and model |
-| DNL after trim | at most 0.6 LSB | 0.070 LSB | 0.423 LSB | tt sample 16 of 20 | model |
-| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.070 LSB | 0.146 LSB | slow_cold | model |
+| model against transistors along a conversion, input-referred, eleven reads (the project's trace row) | at most 0.1 LSB | 0.083 LSB | 0.105 LSB (unmet) | fast_hot, 3.125 mV | schematic, core extracted, and model |
+| DNL after trim | at most 0.6 LSB | 0.055 LSB | 0.474 LSB | tt sample 19 of 20 | model |
+| INL after trim, endpoint fit | at most 0.5 LSB (stretch) | 0.056 LSB | 0.144 LSB | slow_cold | model |
 | SNDR, 100.1 Hz full-scale sine | at least 53 dB (stretch) | 55.84 dB | 55.62 dB | slow_cold | model with `.noise` estimate |
 | power from VDD, references excluded | at most 70 uW at tt | 45.8 uW | | tt | schematic, core extracted |
 | OTA open-loop DC gain | at least 75 dB | 107.3 dB | 105.1 dB | fast_hot, 105 C, 3.0 V | schematic |
-| OTA phase margin, unity feedback | at least 60 deg | 77.2 deg | 68.6 deg | fast_hot, -40 C, 3.6 V | schematic |
-| CMFB phase margin | at least 60 deg | 94.8 deg | 93.7 deg | slow_cold | schematic |
-| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.005 mV | 0.077 mV | slow_cold | schematic, core extracted |
+| OTA phase margin, phase-1 sample, each output through the unity switch onto node A | at least 60 deg | 78.7 deg | 71.7 deg | fast_hot, -40 C, 3.6 V | schematic, core extracted |
+| CMFB phase margin, same loop | at least 60 deg | 101.5 deg | 101.5 deg | tt | schematic, core extracted |
+| residue settling, 8 us into the gain-of-8 transfer | at most 1 mV | 0.011 mV | 0.075 mV | slow_cold | schematic, core extracted |
 | comparator offset, sigma of 30 samples | at most 2 mV (0.50 mV, the project's share of the decision offset) | 0.641 mV (share unmet) | | tt | schematic |
 | OTA offset, sigma of 30 samples | at most 0.35 mV (0.30 mV, the project's share of the decision offset) | 0.421 mV (unmet) | | tt | schematic |
 | bias start-up after VDD | at most 20 us | 1.94 us | 2.46 us | slow_cold | schematic |
@@ -84,7 +84,7 @@ TRIM adds three capacitors of about 1 : 2 : 4 on the ladder's termination node, 
 
 The comparator's offset moves only the edge between codes 255 and 256, so it drops out of the distance. The code holds over the temperature and supply ranges.
 
-In the CI runs the procedure picked code 4 at tt, 5 at slow_cold and 1 at fast_hot without mismatch. Over the 20 mismatch samples of each corner it picked codes 3 to 5 at tt, 5 to 7 at slow_cold and 0 to 3 at fast_hot; two samples took the highest code and one the lowest.
+In the CI runs the procedure picked code 4 at tt, 5 at slow_cold and 1 at fast_hot without mismatch. Over the 20 mismatch samples of each corner it picked codes 2 to 5 at tt, 4 to 6 at slow_cold and 0 to 3 at fast_hot; no sample took the highest code and two took the lowest.
 
 ## Noise
 
@@ -119,6 +119,6 @@ The drawn capacitor core measures 263.0 um by 215.2 um (`make gds`). The control
 
 ## Known limits
 
-- **Model along a conversion.** At fast_hot the model follows the transistors within 0.104 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.079 and 0.069 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lay within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB, on the core before the trim repair (`make edges`, the edges document); they were not measured again.
+- **Model along a conversion.** At fast_hot the model follows the transistors within 0.105 LSB at the convert bench's reads, against the project's 0.1 LSB; at tt and slow_cold within 0.083 and 0.071 LSB. The lower edges of codes 127, 128, 255, 256, 383 and 384 on transistors lay within 0.2 LSB of the model's at the three corners, and 15 of the 18 within 0.1 LSB, on the core before the trim repair (`make edges`, the edges document); they were not measured again.
 - **Decision offset.** The OTA's and the comparator's offsets are 0.421 mV and 0.641 mV sigma (30 samples at tt, schematic, the CI job), 0.77 mV together against the architecture's 0.6 mV, split as 0.30 mV and 0.50 mV; the OTA's also misses the specification's 0.35 mV. A longer OTA pair gives 0.300 mV and a larger comparator pair 0.471 mV (schematic, `signoff sim` runs outside CI), but with either the model no longer follows the converter within 0.1 LSB along a conversion (design notes, OTA and Comparator). The DNL figures above include the present offsets.
-- **Corners.** The rows are judged at the three corners above, and the OTA's loop margins also at ss with bcs passives at -40 C and 3.0 V (67.96 deg and 94.70 deg, `signoff run signoff/ota_corners.toml`). The other crossings of the specification's ranges are run outside CI.
+- **Corners.** The rows are judged at the three corners above, and the OTA's loop margins, with the loop closed through the unity switch as above, also at ss with bcs passives at -40 C and 3.0 V (69.63 deg and 103.68 deg, `signoff run signoff/ota_corners.toml`). The other crossings of the specification's ranges are run outside CI.
