@@ -104,10 +104,11 @@ xtrim_off2 trim_plate2 n0 trim2_b trim2 vdd vss tg wn=0.3u wp=0.3u
 xreset1 n1 ladder_reset vcm vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xreset0 n0 ladder_reset vcm vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* node A switches, small for low charge injection; 0.3u/0.6u is about 12 kOhm (tg),
-* which settles even Cs7's 3.3 pF in 40 ns
+* node A switches
 * The unity switch is in the OTA's loop in the sample and the reset, where its resistance and
-* node A's 2 pF put a pole near 7 MHz; 1u/2u (3.2 kOhm at ss, -40 C, 3.0 V) moves it past 20 MHz.
+* node A's 2 pF put a pole near 7 MHz at 0.3u/0.6u; 1u/2u (3.2 kOhm at ss, -40 C, 3.0 V) moves it
+* past 20 MHz. The Cs switches stay small for low charge injection: 0.3u/0.6u is about 12 kOhm,
+* which settles even Cs7's 3.3 pF in 40 ns.
 xunity a out unity unity_b vdd vss tg wn=1u wp=2u
 xcs1_a cs1_right a cs1_to_a cs1_to_a_b vdd vss tg wn=0.3u wp=0.6u
 xcs7_a cs7_right a cs7_to_a cs7_to_a_b vdd vss tg wn=0.3u wp=0.6u
