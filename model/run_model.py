@@ -434,7 +434,7 @@ def linearity(settings, folder):
 
 def spectrum(settings, folder):
     """A coherent full-scale sine near 100 Hz on the model, with the noise that .noise estimates:
-    the switch's kT/C on Cs1 and the OTA's in unity feedback, stored with each sample, and the OTA's
+    the switch's kT/C on Cs1 and the OTA's in unity feedback, added to each sample, and the OTA's
     at the output at each strobe."""
     model, parameters_file, chosen, ota_noise_v = trimmed_parameters(settings, folder)
     noise = parse_figures(block_run("sample_noise", "sample_noise", settings["SIGNOFF_HEADER"],
@@ -446,7 +446,7 @@ def spectrum(settings, folder):
     write_parameters(parameters, folder / "parameters_noise.txt")
     total = math.hypot(parameters["sample_noise_v"], parameters["ota_noise_v"]) * 1e6
     print(f"info: noise estimate from .noise: {parameters['sample_noise_v'] * 1e6:.1f} uV kT/C and "
-          f"{parameters['ota_noise_v'] * 1e6:.1f} uV OTA in unity feedback, {total:.1f} uV rms stored with each sample")
+          f"{parameters['ota_noise_v'] * 1e6:.1f} uV OTA in unity feedback, {total:.1f} uV rms added to each sample")
 
     length, cycles, amplitude_mv = 4096, 41, 1596.0
     print(f"info: {length} samples, {cycles} cycles, {cycles / length * 10e3:.2f} Hz at 10 kS/s, {amplitude_mv} mV amplitude")

@@ -82,7 +82,7 @@ Its parameters come from block simulations of the same corner and mismatch sampl
 
 The model without noise prints its output at the convert bench's eleven reads, just before each of the nine strobes and at the end of the two residue samples, at the same cycle and edge of its own run. The convert bench's trace_lsb is the worst difference between the transistors and the model over the reads whose transistor output lies within 0.8 V differential, the two residues always among them, referred to the input: phase-1 reads and the first residue as they are, phase-2 reads and the second residue divided by 8, phase-3 reads by 64. Where the two runs' decisions differ before a read, the figure is left out and its row fails (`tools/trace.py`).
 
-Three command benches run the model through `model/run_model.py`. convert trims the part, converts one input on transistors with the chosen code and on the model, and prints error_lsb, power_uw, model_diff_lsb and trace_lsb, so every DC figure is after trim. linearity finds the lower edge of every code on the model without noise, bracketed on a ramp of LSB/4 steps and halved five times to LSB/128, and `tools/measure.py` takes DNL and INL from those edges by the endpoint fit. spectrum converts a coherent full-scale sine of 4,096 samples with 41 cycles (100.1 Hz at 10 kS/s) and takes the SNDR from the signal bin against everything but DC; it alone carries noise, the sampling noise on Cs1 and the OTA's noise in unity feedback from `.noise` runs as an estimate, drawn with a fixed seed and stored with each sample.
+Three command benches run the model through `model/run_model.py`. convert trims the part, converts one input on transistors with the chosen code and on the model, and prints error_lsb, power_uw, model_diff_lsb and trace_lsb, so every DC figure is after trim. linearity finds the lower edge of every code on the model without noise, bracketed on a ramp of LSB/4 steps and halved five times to LSB/128, and `tools/measure.py` takes DNL and INL from those edges by the endpoint fit. spectrum converts a coherent full-scale sine of 4,096 samples with 41 cycles (100.1 Hz at 10 kS/s) and takes the SNDR from the signal bin against everything but DC; it alone carries noise, the sampling noise on Cs1 and the OTA's noise in unity feedback from `.noise` runs as an estimate, drawn with a fixed seed and added to each sample; the datasheet's Noise section says what the estimate leaves out.
 
 ### Controller
 

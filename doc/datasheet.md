@@ -88,7 +88,7 @@ In the CI runs the procedure picked code 4 at tt, 5 at slow_cold and 1 at fast_h
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise is therefore an estimate from `.noise` runs. The sampling switch's kT/C noise on Cs1 and the OTA's noise in unity feedback, both input-referred and stored with each sample, are, from the spectrum bench of the same job:
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise is therefore an estimate from `.noise` runs on two separate benches: the sampling switch's kT/C noise on Cs1, charged from an ideal source against an ideal right plate (sample_noise), and the OTA's output noise in unity feedback on 2.1 pF loads (ota_open_loop), both input-referred. Neither holds the noise that node A's own network adds during the sample, when node A reaches the OTA's output only through the unity switch and carries the ladder and its wiring, so the noise stored with each sample is higher than the total below. From the spectrum bench of the same job, on the schematic OTA and switch:
 
 | corner | kT/C (uV rms) | OTA (uV rms) | total (uV rms) |
 |---|---|---|---|
