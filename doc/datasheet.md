@@ -110,6 +110,7 @@ The settling of the gain-of-8 transfer with a full-scale residue at tt, from the
 - **Supply.** Decouple VDD to VSS beside the macro. The dc_error_supply_sag figure holds while VDD falls from 3.6 V to 3.0 V in 3 us during the phase 2 transfer.
 - **Input.** Every figure was simulated with each input driven through 10 kOhm. The input sees Cs1 (two units, 0.47 pF a side) through a switch for the 22 cycles of the sample.
 - **VDDD.** The controller, its inputs and DOUT and VALID run at VDDD from 1.08 to 1.32 V. The level shifters inside the macro take the controller's lines up to VDD.
+- **Simulation.** The IP's SPICE view, with the controller's compiled Icarus library co-simulated through d_cosim, runs in ngspice with gear integration, reltol 1e-4, an XSPICE truncation tolerance of 50 (xtrtol) and KLU, as the convert bench sets them. With the trapezoidal method or a looser reltol, transients stall with "timestep too small" where the comparator's latch flips. The controller drives its reset state only after time zero, and at an operating point every switch would be open with node A floating, so the convert bench starts the transient from zero charge with the supplies up and RST_N low (`tran 1n <stop> 0 50n uic`); a first step of 10 ns stalled in the start-up at trim code 1. The controller's library runs once in an ngspice process, and a second transient in the same process goes on with the controller's ports dead and no error, so each transient needs a process of its own. A conversion that still stalls at these settings, where a level shifter flips, is run again by the convert command bench, each time in a new process, at truncation tolerances of 35, 20 and 10 in turn.
 
 ## Layout
 
