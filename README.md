@@ -146,7 +146,7 @@ The trace row reads at most 0.083 LSB at tt, 0.071 LSB at slow_cold and 0.105 LS
 
 Each block's shortest bench and one conversion also run outside CI at the crossings of the specification's ranges (`make crossings`), and the [crossings document](doc/crossings.md) records every figure with the command that made it; it was not rerun on the present core and schedule. The run leaves the whole table in `build/signoff/tracyc/spec/table.md`.
 
-In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 37.8 minutes of wall time on 8 cores against the project's budget of 30 minutes, 31.5 of them in the specification rows of `signoff run signoff/tracyc.toml` and 2.8 in its planted faults; a second job on a clean clone of a later commit, whose changes touch only documents, plots and a reason in the pending list, took 41.2 minutes with the same figures. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
+In the convert runs of one CI job on a clean clone, every conversion finished at the bench's own truncation tolerance of 50, without a retry. The job (`.ci/run` with an empty HOME) took 37.8 minutes of wall time on 8 cores against the project's budget of 30 minutes, 31.5 of them in the specification rows of `signoff run signoff/tracyc.toml` and 2.8 in its planted faults; two later jobs on clean clones, of commits whose changes touch only documents, plots, a reason in the pending list and a printed line, took 41.2 minutes with the same figures and 46.0 minutes with the same verdicts and unmet figures. The budget is missed: the trim's transmission gates slow every simulation of the core by about a quarter (the ladder bench's eight codes take 30 s against 24 s, one thread), the wire loads of the level shifters add about 14 % to each conversion and those of the comparator about 30 % to its bench, and the planted S2 fault now runs three linearity runs.
 
 A conversion run skips the operating point, because the controller drives its reset state only after time zero. It starts from zero charge on every node with the supplies up and RST_N low, and the bias and the OTA settle within the first 3 us of the 22-cycle sample.
 

@@ -109,7 +109,7 @@ Failures met while building tracyc, each with its cause and the fix that was kep
 
   The shortfall is static, not a slow part of the settling. A step bench of the OTA alone in the phase-1 arrangement at slow_cold (0.4 pF from each output to the opposite input, 1.0 pF from a stepped source, 1 pF of load, ideal capacitors, CMFB clocked) steps the differential output by 0.8 V. With either pair the output lies within 2.5 uV of its value at 38 us from 4 us after the step on, and a 0.16 V common-mode step of the source leaves the differential output within 2 uV, so neither common-mode loop leaves a slow part. The step itself falls short of the capacitor ratio by 0.50 mV with the present pair and 0.91 mV with the 280u pair, of which the finite gain, 24 and 29 uV between the inputs, explains about 0.1 mV. To hold the outputs 0.8 V apart, the first-stage nodes move 9.2 to 9.5 mV apart, and the pair's gate-drain capacitance carries a charge in proportion onto node A, which grows with the pair's gate area, as the 165u/3.5u pair's conversions also showed. The model's phase-1 levels come from the ladder bench's charge meter and its finite-gain term from the small-signal gain, so it holds neither. Tying the pair's bulk to VDD left the shortfall at 0.94 mV; second-stage sources of 33u/1u in place of 15u/0.45u raise the second stage's gain, cut the first-stage swing to 6.85 mV and the shortfall to 0.61 mV. A second stage with more gain is the next change to try with the larger pair.
 - **The phase margin was 59.97 deg with ss transistors, bcs passives, -40 C and 3.0 V (make crossings).** The input pair works in weak inversion, so its gm rises in the cold, and the bcs passives make the Miller capacitors and nulling resistors 10 % smaller, which took the crossing to 4.05 MHz while the zero moved up. The nulling resistors went from 130 um to 150 um of rppd (67 to 77 kOhm) and the Miller capacitors from 20.5 um to 22 um square (0.64 to 0.73 pF). The worst margin over the three corners, the seven crossings and four more cold corners with bcs passives is now 68.0 deg. The settling at slow_cold grew from 0.023 mV to 0.077 mV against the 1 mV row, and the slowest unity-feedback crossing is 2.36 MHz at ss, 105 C and 3.0 V, as it was below the plan's 2.5 MHz before.
-- **The loop bench left out the unity switch, and the switch took 10 deg from the margin at ss with bcs passives, -40 C and 3.0 V.** ota_loop tied each output straight to the opposite input with 2.1 pF lumped at the output. In the phase-1 sample and the residue reset each output reaches node A only through the core's unity switch, which measured 11.4 kOhm there at 0.3u/0.6u, and node A's 2 pF (Cs1, Cf, the ladder, the OTA's gate and wiring) behind it put a pole near 7 MHz into the loop. A deck of the analog top's instance lines, outside the project, had read 59.0 deg there, and 68.6 deg with the switch bridged. The bench now holds the extracted core in the switch state of cycle 10, the comparator in reset on the outputs, references through 20 Ohm and inputs through 10 kOhm at 1.6 V, and breaks the loop between each node A and the OTA input it drives. With the 0.3u/0.6u switch it read 62.86 deg at 3.19 MHz, and 73.01 deg with the switch bridged by 0 V sources outside the core (`signoff sim signoff/ota_corners.toml ota_loop --corner slow_cold_bcs`, schematic with the core extracted), so the row was met by 2.9 deg; the 59.0 deg was not reproduced. With the converter's bias cell in place of the bench's 1 uA mirror the same bench read 61.9 deg at 2.88 MHz, but its forced operating points turned to NaN, so the mirror stays. A 1 mV differential step through the break overshot by 7.0 % at the outputs and by 4.9 % at node A, the outputs more because the switch and node A put a zero into their closed-loop response. Switches in parallel with the drawn one gave 66.40 deg for 0.5u/1u in all and 69.51 deg for 1u/2u. The unity switch is now 1u/2u (3.2 kOhm at the same corner), the size that the switch row already holds for Cs7's left plates: 69.63 deg at ss with bcs passives, and 75.85 deg at worst over the three corners (fast_hot) and 71.72 deg at the range ends (fast_hot, -40 C, 3.6 V). Over the four inputs at each corner every code stayed ideal and the trace row read 0.0825, 0.0708 and 0.105 LSB at tt, slow_cold and fast_hot against 0.079, 0.069 and 0.104 LSB before; the settling row read 0.075 mV at slow_cold. The wider source and drain raise the output's coupling into node A from 0.07 to 0.19 fF (see Core layout in the README).
+- **The loop bench left out the unity switch, and the switch took 10 deg from the margin at ss with bcs passives, -40 C and 3.0 V.** ota_loop tied each output straight to the opposite input with 2.1 pF lumped at the output. In the phase-1 sample and the residue reset each output reaches node A only through the core's unity switch, which measured 11.4 kOhm there at 0.3u/0.6u, and node A's 2 pF (Cs1, Cf, the ladder, the OTA's gate and wiring) behind it put a pole near 7 MHz into the loop. The bench now holds the extracted core in the switch state of cycle 10, the comparator in reset on the outputs, references through 20 Ohm and inputs through 10 kOhm at 1.6 V, and breaks the loop between each node A and the OTA input it drives. With the 0.3u/0.6u switch it read 62.86 deg at 3.19 MHz, and 73.01 deg with the switch bridged by 0 V sources outside the core (`signoff sim signoff/ota_corners.toml ota_loop --corner slow_cold_bcs`, schematic with the core extracted), so the row was met by 2.9 deg. With the converter's bias cell in place of the bench's 1 uA mirror the same bench read 61.9 deg at 2.88 MHz, but its forced operating points turned to NaN, so the mirror stays. A 1 mV differential step through the break overshot by 7.0 % at the outputs and by 4.9 % at node A, the outputs more because the switch and node A put a zero into their closed-loop response. Switches in parallel with the drawn one gave 66.40 deg for 0.5u/1u in all and 69.51 deg for 1u/2u. The unity switch is now 1u/2u (3.2 kOhm at the same corner), the size that the switch row already holds for Cs7's left plates: 69.63 deg at ss with bcs passives, and 75.85 deg at worst over the three corners (fast_hot) and 71.72 deg at the range ends (fast_hot, -40 C, 3.6 V). Over the four inputs at each corner every code stayed ideal and the trace row read 0.0825, 0.0708 and 0.105 LSB at tt, slow_cold and fast_hot against 0.079, 0.069 and 0.104 LSB before; the settling row read 0.075 mV at slow_cold. The wider source and drain raise the output's coupling into node A from 0.07 to 0.19 fF (see Core layout in the README).
 - **The CMFB settling test of ota_open_loop and ota_loop failed at some crossings (ff, 105 C, 3.0 V with bcs or wcs passives; ss, 105 C, 3.0 V).** A 400 us run showed the CMFB settled within 20 us, after which the averages over one clock period wandered in a 2.6 mV band with no trend. A millivolt on the sense capacitors is about 40 aC, far below ngspice's default charge tolerance of 10 fC, so the integration let their charge drift. Both benches set `chgtol=1e-18`, and the band shrank to 30 uV. The bench was at fault, not the CMFB, and the rows ota_dc_gain_range_ends and ota_phase_margin_range_ends keep the ends of the temperature and supply ranges at the slow and fast corners.
 
 ## Comparator
